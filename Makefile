@@ -1,0 +1,27 @@
+# nikread build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff run clean
+
+all: test
+
+# what CI runs
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# whole circuit at typical, printing the 24 codes
+run:
+	signoff sim signoff/nikread.toml column --corner tt --samples 0
+
+clean:
+	rm -rf build spec
