@@ -1,0 +1,34 @@
+nikread whole circuit, 24 column patterns
+
+.include design/cimcol.sp
+.include design/core.sp
+.include design/nikread.sp
+.include benches/column_stimulus.inc
+
+* supply and clock
+VDD vdd 0 {vdd}
+VCLK clk_src 0 PULSE(0 {vdd} 0 1n 1n 124n 250n)
+RCLK clk_src CLK 200
+
+* read-out
+Xdut A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
++ CLK EN CAP Q0 Q1 Q2 Q3 Q4 Q5 Q6 vdd 0 nikread
+
+* encoder inputs, about one flip-flop D pin and its route each
+CQ0 Q0 0 3f
+CQ1 Q1 0 3f
+CQ2 Q2 0 3f
+CQ3 Q3 0 3f
+CQ4 Q4 0 3f
+CQ5 Q5 0 3f
+CQ6 Q6 0 3f
+CCAP CAP 0 12f
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.lp) v(xdut.ln) i(vdd)
+tran 0.5n 44.8u
+let charge = integ(-i(vdd))
+wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.lp) v(xdut.ln) charge
+.endc
+.end
