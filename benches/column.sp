@@ -16,14 +16,14 @@ Xdut A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
 + CLK EN CAP Q0 Q1 Q2 Q3 Q4 Q5 Q6 vdd 0 nikread
 
 * encoder inputs, about one flip-flop D pin and its route each
-CQ0 Q0 0 3f
-CQ1 Q1 0 3f
-CQ2 Q2 0 3f
-CQ3 Q3 0 3f
-CQ4 Q4 0 3f
-CQ5 Q5 0 3f
-CQ6 Q6 0 3f
-CCAP CAP 0 12f
+XCQ0 Q0 0 cparasitic c=3f
+XCQ1 Q1 0 cparasitic c=3f
+XCQ2 Q2 0 cparasitic c=3f
+XCQ3 Q3 0 cparasitic c=3f
+XCQ4 Q4 0 cparasitic c=3f
+XCQ5 Q5 0 cparasitic c=3f
+XCQ6 Q6 0 cparasitic c=3f
+XCCAP CAP 0 cparasitic c=12f
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.lp) v(xdut.ln) i(vdd)

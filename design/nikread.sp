@@ -24,11 +24,11 @@ Xcore LP LN T0 T1 T2 T3 T4 T5 T6 T7 VMID STB EN NW X Q0 Q1 Q2 Q3 Q4 Q5 Q6 VDD VS
 Xota X VMID EN NW VDD VSS ota
 
 * routes between blocks
-Cw_pre PRE VSS 6f
-Cw_drv DRV VSS 6f
-Cw_stb STB VSS 10f
-Cw_cap CAP VSS 4f
-Cw_vpre VPRE VSS 8f
-Cw_vmid VMID VSS 4f
-Cw_x X VSS 3f
+XCw_pre PRE VSS cparasitic c=6f
+XCw_drv DRV VSS cparasitic c=6f
+XCw_stb STB VSS cparasitic c=10f
+XCw_cap CAP VSS cparasitic c=4f
+XCw_vpre VPRE VSS cparasitic c=8f
+XCw_vmid VMID VSS cparasitic c=4f
+XCw_x X VSS cparasitic c=3f
 .ends nikread
