@@ -3,6 +3,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+ENCODER := build/logic/encoder.vvp
+
 .PHONY: all test pytest signoff run clean
 
 all: test
@@ -13,15 +15,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(ENCODER)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
 	done
 
 # whole circuit at typical, printing the 24 codes
-run:
+run: $(ENCODER)
 	signoff sim signoff/nikread.toml column --corner tt --samples 0
+
+# encoder for the whole-circuit deck
+$(ENCODER): logic/encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf build spec

@@ -15,6 +15,14 @@ Xdut A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
 + W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
 + CLK EN CAP Q0 Q1 Q2 Q3 Q4 Q5 Q6 vdd 0 nikread
 
+* encoder, compiled from logic/encoder.sv by make
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/encoder.vvp"]
+.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model to_level dac_bridge(out_low=0 out_high={vdd})
+Abits [CLK EN CAP Q6 Q5 Q4 Q3 Q2 Q1 Q0] [dclk den dcap dq6 dq5 dq4 dq3 dq2 dq1 dq0] to_logic
+Aencoder [dclk den dcap dq6 dq5 dq4 dq3 dq2 dq1 dq0] [dd2 dd1 dd0] encoder_rtl
+Alevels [dd2 dd1 dd0] [D2 D1 D0] to_level
+
 * encoder inputs, about one flip-flop D pin and its route each
 XCQ0 Q0 0 cparasitic c=3f
 XCQ1 Q1 0 cparasitic c=3f
@@ -26,9 +34,10 @@ XCQ6 Q6 0 cparasitic c=3f
 XCCAP CAP 0 cparasitic c=12f
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.lp) v(xdut.ln) i(vdd)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
 tran 0.5n 44.8u
 let charge = integ(-i(vdd))
-wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.lp) v(xdut.ln) charge
+wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2)
++ v(xdut.lp) v(xdut.ln) charge
 .endc
 .end

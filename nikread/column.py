@@ -20,11 +20,12 @@ FIRST_S1_NS = 1000.0
 SETTLE_CONVERSIONS = 20
 STB_DELAY_NS = CLOCK_NS
 READ_DELAY_NS = 3 * CLOCK_NS - 50.0
+CODE_DELAY_NS = 3 * CLOCK_NS + CLOCK_NS / 2
 KICK_BEFORE_NS = 1.0
 KICK_AFTER_NS = 3.0
 KICK_PATTERNS = ("p2m6", "p9m6", "p6m10")
 
-COLUMNS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "lp", "ln", "charge"]
+COLUMNS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "d0", "d1", "d2", "lp", "ln", "charge"]
 
 
 def load_patterns(path=PATTERNS):
@@ -60,15 +61,32 @@ def sample(time, wave, at_s):
     return float(np.interp(at_s, time, wave))
 
 
-def code_from_outputs(levels, vdd):
-    """Ones count of the seven latch outputs less four; None if an output is undecided."""
-    ones = 0
+def bits(levels, vdd):
+    """Logic levels, or None if any level lies between 20 and 80 % of the supply."""
+    result = []
     for level in levels:
         if level > 0.8 * vdd:
-            ones += 1
-        elif level > 0.2 * vdd:
+            result.append(1)
+        elif level < 0.2 * vdd:
+            result.append(0)
+        else:
             return None
-    return ones - 4
+    return result
+
+
+def code_from_outputs(levels, vdd):
+    """Ones count of the seven latch outputs less four; None if an output is undecided."""
+    decided = bits(levels, vdd)
+    return None if decided is None else sum(decided) - 4
+
+
+def code_from_encoder(levels, vdd):
+    """Two's-complement code from the encoder's D0..D2; None if a bit is undecided."""
+    decided = bits(levels, vdd)
+    if decided is None:
+        return None
+    value = decided[0] + 2 * decided[1] + 4 * decided[2]
+    return value - 8 if decided[2] else value
 
 
 def evaluate(time, waves, patterns, vdd):
@@ -78,17 +96,21 @@ def evaluate(time, waves, patterns, vdd):
         start = conversion_start_ns(index) * 1e-9
         strobe = start + STB_DELAY_NS * 1e-9
         levels = [sample(time, waves[f"q{j}"], start + READ_DELAY_NS * 1e-9) for j in range(7)]
+        encoded = [sample(time, waves[f"d{j}"], start + CODE_DELAY_NS * 1e-9) for j in range(3)]
         lp = sample(time, waves["lp"], strobe - KICK_BEFORE_NS * 1e-9)
         ln = sample(time, waves["ln"], strobe - KICK_BEFORE_NS * 1e-9)
         after = (sample(time, waves["lp"], strobe + KICK_AFTER_NS * 1e-9)
                  - sample(time, waves["ln"], strobe + KICK_AFTER_NS * 1e-9))
-        code = code_from_outputs(levels, vdd)
+        code = code_from_encoder(encoded, vdd)
+        ones = code_from_outputs(levels, vdd)
         ideal = int(row["code"])
-        if code is None:
-            error = 8
+        # an undecided latch or encoder bit counts as the largest possible error
+        if code is None or ones is None:
+            error = 7
         else:
             error = abs(code - ideal)
-        results.append({"name": row["name"], "ideal": ideal, "code": code, "error": error,
+        results.append({"name": row["name"], "ideal": ideal, "code": code, "ones": ones,
+                        "error": error,
                         "lp": lp, "ln": ln, "kick_mv": (after - (lp - ln)) * 1e3})
 
     first = conversion_start_ns(0) * 1e-9 - CLOCK_NS * 1e-9
@@ -124,7 +146,9 @@ def main():
     # report each conversion
     for r in results:
         shown = "undecided" if r["code"] is None else f"{r['code']:+d}"
-        print(f"column: {r['name']:7s} ideal {r['ideal']:+d} code {shown:>9s}  "
+        counted = "undecided" if r["ones"] is None else f"{r['ones']:+d}"
+        print(f"column: {r['name']:7s} ideal {r['ideal']:+d} code {shown:>9s} "
+              f"latches {counted:>9s}  "
               f"LP {r['lp']:.3f} V  LN {r['ln']:.3f} V  kick {r['kick_mv']:+.1f} mV")
     for r in results:
         if r["name"] in KICK_PATTERNS:

@@ -19,6 +19,11 @@ def synthetic(patterns, codes, current_a=10e-6, kick_v=0.0):
         window = (time >= start) & (time < start + column.CONVERSION_NS * 1e-9)
         for j in range(7):
             waves[f"q{j}"][window] = VDD if j < code + 4 else 0.0
+        # the encoder's register follows one conversion later in time, at the end of S3
+        loaded = (time >= start + 3 * column.CLOCK_NS * 1e-9) & (
+            time < start + 7 * column.CLOCK_NS * 1e-9)
+        for j in range(3):
+            waves[f"d{j}"][loaded] = VDD if (code & 7) >> j & 1 else 0.0
         diff = 0.064 * int(patterns[index]["sum"])
         strobe = start + column.STB_DELAY_NS * 1e-9
         waves["lp"][window] = 0.6 + diff / 2
@@ -63,6 +68,14 @@ def test_kick_sign_and_size():
     time, waves = synthetic(patterns, codes, kick_v=-0.012)
     _, figures = column.evaluate(time, waves, patterns, VDD)
     assert figures["kick_mv"] == pytest.approx(-12.0, abs=0.5)
+
+
+def test_encoder_bits_read_as_twos_complement():
+    assert column.code_from_encoder([0.0, 0.0, VDD], VDD) == -4
+    assert column.code_from_encoder([VDD, VDD, 0.0], VDD) == 3
+    assert column.code_from_encoder([VDD, VDD, VDD], VDD) == -1
+    assert column.code_from_encoder([VDD, 0.0, 0.0], VDD) == 1
+    assert column.code_from_encoder([0.5, 0.0, 0.0], VDD) is None
 
 
 def test_undecided_output_is_an_error():
