@@ -34,8 +34,9 @@ process and temperature.
 
 ## Results
 
-No figure has been measured yet. The table is filled from signoff's spec/table.md once the
-blocks land.
+<!-- results start: made by tools/results.py, do not edit by hand -->
+No figure has been measured yet.
+<!-- results end -->
 
 ## Tools
 
