@@ -81,7 +81,11 @@ echo "zero_sum_mv = $&zero_sum_mv"
 let pcol_w = -i(vcol) * v(vddc)
 meas tran emix integ pcol_w from=3.2u to=4.05u
 meas tran eone integ pcol_w from=4.2u to=5.05u
-let cell_power_uw = max(emix, eone) / 1u / 16 * 1e6
+let eworst = emix
+if eone > emix
+  let eworst = eone
+end
+let cell_power_uw = eworst / 1u / 16 * 1e6
 echo "cell_power_uw = $&cell_power_uw"
 .endc
 
