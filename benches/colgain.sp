@@ -37,8 +37,9 @@ XCOL a1 a1 a1 a1 a2 a2 a2 a2 a3 a3 a3 a3 a3 a3 a3 a3
 + w1 w1 w1 w1 w2 w2 w2 w2 w3 w3 w3 w3 w3 w3 w3 w3
 + drv pre vpre lp ln vddc 0 cimcol
 
-XCLP lp 0 cparasitic c={7*clatch}
-XCLN ln 0 cparasitic c={7*clatch}
+* plain capacitors, because gate capacitance does not follow the MIM corner
+CLP lp 0 {7*clatch}
+CLN ln 0 {7*clatch}
 
 .option method=gear reltol=1e-4
 .save v(lp) v(ln) v(vddc) i(vcol)

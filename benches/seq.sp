@@ -31,8 +31,8 @@ XCOL act act act act act act act act act act act act act act act act
 + drv pre vpre lp ln vddc 0 cimcol
 
 * seven latch inputs on each line, 30 fF each until the latch is measured
-XCLP lp 0 cparasitic c=210f
-XCLN ln 0 cparasitic c=210f
+CLP lp 0 210f
+CLN ln 0 210f
 
 * seven latches on STB, an assumed 8 fF each plus 35 fF of wire; the encoder on CAP
 XCSTB stb 0 cparasitic c=91f
