@@ -137,6 +137,12 @@ At ss_cold and ff_hot the capacitor corner moves the cells and the wiring (cap_c
 cparasitic) but not the latch estimate, which gives the spread of the unit of sum. At fs_cold
 and sf_hot the capacitors are typical, so only the supply scaling shows.
 
+Fast and hot at low supply (``--corner ff_hot --at vdd=1.14``, schematic) was run once
+outside CI. The sequencer keeps its phases (two DRV edges, no phase error, gaps 124.9 to
+125.1 ns, plate step 0.0045 mV) and draws 0.81 uW, more than at tt although the supply is lower,
+because the flip-flops leak at 85 C. The column gives 59.83 mV a unit (-1.60 %), common mode
+0.427 to 0.709 V, and 0.096 uW a cell.
+
 The sequencer's power is held to 0.8 uW and the cell's to 0.12 uW at the typical corner only,
 where the budget is set. At 1.26 V both exceed their typical budgets (sequencer 1.04 uW at
 ff_hot and 0.89 uW at sf_hot, cell 0.125 uW at sf_hot), because switched power goes with the
