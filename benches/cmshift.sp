@@ -1,0 +1,108 @@
+outer-tap threshold shift over input common mode
+.include design/core.sp
+
+* supply and enable
+VDD vdd 0 {vdd}
+VEN enx 0 {vdd}
+REN enx en 1k
+
+* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
+VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+RSTB stbx stb 200
+
+* column lines from sources through the refresh path, loaded by the line capacitance
+VP lpx 0 0.6
+VN lnx 0 0.6
+RLP lpx inp 10k
+RLN lnx inn 10k
+CLP inp 0 1.2p
+CLN inn 0 1.2p
+
+* loop closed: ladder, core with the replica, OTA
+XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+XC inp inn t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q0 q1 q2 q3 q4 q5 q6 vdd 0 core
+XO x vmid en nw vdd 0 ota
+
+* encoder inputs
+CQ0 q0 0 5f
+CQ1 q1 0 5f
+CQ2 q2 0 5f
+CQ3 q3 0 5f
+CQ4 q4 0 5f
+CQ5 q5 0 5f
+CQ6 q6 0 5f
+
+.control
+set num_threads=1
+save q0 xc.qb0 q6 xc.qb6 vdd nw t0 t1 t6 t7
+
+* settle the loop and read the taps' present differences
+op
+let fbb = v(vdd) - v(nw)
+let ref_tap0 = v(t0) - v(t7)
+let ref_tap6 = v(t6) - v(t1)
+set fbbval = "$&fbb"
+set ref0 = "$&ref_tap0"
+set ref6 = "$&ref_tap6"
+echo fbb_v = $fbbval
+echo $ref0 > reference0.txt
+echo $ref6 > reference6.txt
+setplot const
+
+* Bisect each outer threshold at each common mode from a 256 mV bracket. One transient
+* runs all conversions: it pauses in each reset phase, reads the SR outputs and sets the
+* next input, which settles through the line's RC well before the next strobe.
+let conv = 0
+foreach tap 0 6
+  foreach cm 0.45 0.6 0.75
+    if $tap = 0
+      let lo = $ref0 - 0.128
+      let hi = $ref0 + 0.128
+    else
+      let lo = $ref6 - 0.128
+      let hi = $ref6 + 0.128
+    end
+    let n = 0
+    while n < 10
+      if n = 0
+        let vd = lo
+      end
+      if n = 1
+        let vd = hi
+      end
+      if n > 1
+        let vd = (lo + hi) / 2
+      end
+      let vpos = $cm + vd / 2
+      let vneg = $cm - vd / 2
+      alter vp dc = vpos
+      alter vn dc = vneg
+      let tread = conv * 1e-6 + 500e-9
+      set tr = "$&tread"
+      stop when time = $tr
+      if conv = 0
+        tran 10n 60u
+      else
+        resume
+      end
+      let last = length(time) - 1
+      let qd = v(q{$tap})[last] - v(xc.qb{$tap})[last]
+      set qval = "$&qd"
+      set vdval = "$&vd"
+      echo $vdval $qval >> record{$tap}_{$cm}.txt
+      if n > 1
+        if qd > 0
+          let hi = vd
+        else
+          let lo = vd
+        end
+      end
+      delete all
+      let conv = conv + 1
+      let n = n + 1
+    end
+  end
+end
+echo conversions = $&conv
+.endc
+.end

@@ -1,0 +1,109 @@
+comparator systematic offset at every tap, loop closed
+.include design/core.sp
+
+* supply and enable
+VDD vdd 0 {vdd}
+VEN enx 0 {vdd}
+REN enx en 1k
+
+* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
+VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+RSTB stbx stb 200
+
+* column lines from sources through the refresh path, loaded by the line capacitance
+VP lpx 0 {vcm}
+VN lnx 0 {vcm}
+RLP lpx inp 10k
+RLN lnx inn 10k
+CLP inp 0 1.2p
+CLN inn 0 1.2p
+
+* loop closed: ladder, core with the replica, OTA
+XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+XC inp inn t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q0 q1 q2 q3 q4 q5 q6 vdd 0 core
+XO x vmid en nw vdd 0 ota
+
+* encoder inputs
+CQ0 q0 0 5f
+CQ1 q1 0 5f
+CQ2 q2 0 5f
+CQ3 q3 0 5f
+CQ4 q4 0 5f
+CQ5 q5 0 5f
+CQ6 q6 0 5f
+
+.control
+set num_threads=1
+save q0 q1 q2 q3 q4 q5 q6 xc.qb0 xc.qb1 xc.qb2 xc.qb3 xc.qb4 xc.qb5 xc.qb6 vdd nw t0 t1 t2 t3 t4 t5 t6 t7 inp inn
+
+* settle the loop and read each latch's tap difference RP - RN
+op
+let fbb = v(vdd) - v(nw)
+let vcm_in = (v(inp) + v(inn)) / 2
+set fbbval = "$&fbb"
+set cmval = "$&vcm_in"
+echo fbb_v = $fbbval
+echo input_cm_v = $cmval
+let ref_tap0 = v(t0) - v(t7)
+let ref_tap1 = v(t1) - v(t6)
+let ref_tap2 = v(t2) - v(t5)
+let ref_tap3 = v(t3) - v(t4)
+let ref_tap4 = v(t4) - v(t3)
+let ref_tap5 = v(t5) - v(t2)
+let ref_tap6 = v(t6) - v(t1)
+foreach tap 0 1 2 3 4 5 6
+  set refval = "$&ref_tap{$tap}"
+  echo $refval > reference{$tap}.txt
+end
+setplot const
+let vcm0 = op1.vcm_in
+
+* Bisect each threshold from a 256 mV bracket about its tap difference, in one transient
+* that pauses in each reset phase to read the SR outputs and set the next input.
+let conv = 0
+foreach tap 0 1 2 3 4 5 6
+  let lo = op1.ref_tap{$tap} - 0.128
+  let hi = op1.ref_tap{$tap} + 0.128
+  let n = 0
+  while n < 10
+    if n = 0
+      let vd = lo
+    end
+    if n = 1
+      let vd = hi
+    end
+    if n > 1
+      let vd = (lo + hi) / 2
+    end
+    let vpos = vcm0 + vd / 2
+    let vneg = vcm0 - vd / 2
+    alter vp dc = vpos
+    alter vn dc = vneg
+    let tread = conv * 1e-6 + 500e-9
+    set tr = "$&tread"
+    stop when time = $tr
+    if conv = 0
+      tran 10n 80u
+    else
+      resume
+    end
+    let last = length(time) - 1
+    let qd = v(q{$tap})[last] - v(xc.qb{$tap})[last]
+    set qval = "$&qd"
+    set vdval = "$&vd"
+    echo $vdval $qval >> record{$tap}.txt
+    if n > 1
+      if qd > 0
+        let hi = vd
+      else
+        let lo = vd
+      end
+    end
+    delete all
+    let conv = conv + 1
+    let n = n + 1
+  end
+end
+echo conversions = $&conv
+.endc
+.end
