@@ -52,7 +52,8 @@ let ref_tap4 = v(t4) - v(t3)
 let ref_tap5 = v(t5) - v(t2)
 let ref_tap6 = v(t6) - v(t1)
 foreach tap 0 1 2 3 4 5 6
-  set refval = "$&ref_tap{$tap}"
+  let refnow = ref_tap{$tap}
+  set refval = "$&refnow"
   echo $refval > reference{$tap}.txt
 end
 setplot const
@@ -83,7 +84,7 @@ foreach tap 0 1 2 3 4 5 6
     set tr = "$&tread"
     stop when time = $tr
     if conv = 0
-      tran 10n 80u
+      tran 5n 80u
     else
       resume
     end
