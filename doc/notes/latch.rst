@@ -69,8 +69,17 @@ test, and sets the next input by bisection. nikread.comparator turns the records
 bench      command (schematic, --samples 0)                     figure      CPU a run
 =========  ===================================================  ==========  =========
 cmshift    ``signoff sim ... cmshift --corner tt``              136 mV      103 s
+offset     ``signoff sim ... offset --corner tt --at vcm=0.6``  8.5 mV      137 s
 sigma      ``signoff sim ... sigma --corner tt --at vcm=0.6``   0.75 mV     3.6 s
+decision   ``signoff sim ... decision --corner ss_cold           no figure   128 s
+           --at vcm=0.45``
 =========  ===================================================  ==========  =========
+
+The decision run timed latches 1 to 6 at 3.3 to 4.4 ns (worst 4.4 ns, latch 3, Q falling) at
+ss_cold and 0.45 V. Latch 0's threshold lay outside its 256 mV search bracket because of the
+common-mode shift, so its 10 mV overdrive did not change Q, the measure failed and the run gave
+no figure. The offsets at tt and 0.6 V were -8.5, -4.5, -2.5, 1.5, 2.5, 2.5 and 5.5 mV for
+latches 0 to 6. cmshift, offset and decision all exceed their CPU budgets (1 min, 1 min, 30 s).
 
 The outer thresholds at tt were -351.5, -232.5 and -215.5 mV (latch 0) and 261.5, 165.5 and
 149.5 mV (latch 6) at 0.45, 0.6 and 0.75 V of common mode. Nearly all of the shift is at 0.45 V,
