@@ -1,6 +1,7 @@
 """Loop gain and phase margin from an injection run"""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -89,8 +90,12 @@ def phase_margin(frequency, gain):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+
+    # default to the bench's own record in its run folder
+    if not argv and "SIGNOFF_DIR" in os.environ:
+        argv = [os.path.join(os.environ["SIGNOFF_DIR"], "loop_ac.txt")]
     if len(argv) != 1:
-        print("usage: python3 -m nikread.loopgain RECORD", file=sys.stderr)
+        print("usage: python3 -m nikread.loopgain [RECORD]", file=sys.stderr)
         return 2
 
     try:
