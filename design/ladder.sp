@@ -37,8 +37,8 @@ XRMH mtop VMID VSS rhigh w=0.5e-6 l=461.97e-6
 XRML VMID VSS VSS rhigh w=0.5e-6 l=463.1e-6
 XCMID VMID VSS cap_cmim w=18.3e-6 l=18.3e-6
 
-* precharge pulse, about 2 us from a 1 Mohm, 2.9 pF delay
-XRD EN dly VSS rhigh w=0.5e-6 l=308.7e-6
+* precharge pulse, about 4 us from a 2 Mohm, 2.9 pF delay
+XRD EN dly VSS rhigh w=0.5e-6 l=617.6e-6
 XCD dly VSS cap_cmim w=44e-6 l=44e-6
 XMPD dlyb dly VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMND dlyb dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -47,11 +47,14 @@ XMPB preb dlyb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMNA preb EN nand VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMNB nand dlyb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMPP pre preb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP pre preb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* A weak pull-down makes PRE fall slowly, so the switches' channel charge leaves through the
+* low-ohmic string rather than onto the taps.
+XMNP pre preb VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * precharge string, a twentieth of the main one
-* Lengths match the main legs at w = 8.48 um (161.9 ohm/um); the end legs leave room for their
-* switches. Both ends open after the pulse, so the string floats and loads no tap.
+* Lengths match the main legs at w = 8.48 um (161.9 ohm/um); the top leg leaves room for its
+* switch. The bottom stays on VSS, so that a leaking top switch cannot lift the string and push
+* current into the taps through the tap switches.
 XMPS ptop preb VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XQTOP ptop p7 VSS rhigh w=8.48e-6 l=149.33e-6
 XQ6 p7 p6 VSS rhigh w=8.48e-6 l=9.765e-6
@@ -62,17 +65,25 @@ XQ2 p3 p2 VSS rhigh w=8.48e-6 l=9.765e-6
 XQ1 p2 p1 VSS rhigh w=8.48e-6 l=9.765e-6
 XQ0 p1 p0 VSS rhigh w=8.48e-6 l=9.765e-6
 XQPRE p0 pp VSS rhigh w=8.48e-6 l=11.62e-6
-XQBOT pp pbot VSS rhigh w=8.48e-6 l=137.88e-6
-XMNS pbot pre VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQBOT pp VSS VSS rhigh w=8.48e-6 l=138.86e-6
 
-* tap switches
-XMS7 p7 pre T7 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS6 p6 pre T6 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS5 p5 pre T5 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS4 p4 pre T4 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS3 p3 pre T3 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2 p2 pre T2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS1 p1 pre T1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS0 p0 pre T0 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSP pp pre VPRE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tap switches, small transmission gates so that the two halves' charge cancels on the taps
+XMS7 p7 pre T7 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT7 p7 preb T7 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS6 p6 pre T6 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT6 p6 preb T6 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS5 p5 pre T5 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT5 p5 preb T5 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS4 p4 pre T4 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT4 p4 preb T4 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 p3 pre T3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT3 p3 preb T3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 p2 pre T2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT2 p2 preb T2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1 p1 pre T1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT1 p1 preb T1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS0 p0 pre T0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT0 p0 preb T0 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP pp pre VPRE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP pp preb VPRE VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ladder
