@@ -72,8 +72,8 @@ XMND rdx EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Miller compensation with nulling resistor
 XRZ out1 cz VSS rhigh w=0.5e-6 l=200e-6
 XCC cz NW cap_cmim w=25e-6 l=25e-6
-* bottom plate of the Miller cap on NW, about 600 um2 of plate to substrate
-CCCP NW VSS 5f
+* bottom plate of the Miller cap on NW, about 600 um2 of Metal5 over substrate
+XCCP NW VSS cparasitic c=5f
 
 * well decoupling, bottom plate on VDD
 XCNW NW VDD cap_cmim w=36.5e-6 l=36.5e-6

@@ -1,0 +1,148 @@
+Reference ladder and body-control loop
+======================================
+
+Ladder
+------
+
+The ladder (design/ladder.sp) is a 1.2 Mohm rhigh string from a PMOS enable switch to VSS. Its
+legs are 450 kohm up to VPRE, 38 kohm to T0, seven 32 kohm steps to T7 and 488 kohm to VDD, so
+every tap is a fixed fraction of the supply. The top leg is shortened by the 1 kohm of its
+enable switch. Every tap carries 1 pF of cap_cmim, and VPRE carries 6 pF because it refreshes
+both column lines every conversion. VMID comes from a 3 Mohm divider of its own with 0.5 pF, so
+it settles in about 3 us whatever the taps do.
+
+The taps' decoupling behind the main string settles with a time constant of about 5 us, too
+slow for 1 mV by 10 us from 0 V. A precharge string with the same leg lengths at 8.48 um width
+(a twentieth of the resistance) therefore drives every tap through a small transmission gate
+for about 4 us after EN rises. The pulse comes from a 2 Mohm, 2.9 pF rhigh-cap_cmim delay, an
+inverter and a NAND with EN, and PRE falls slowly through a weak pull-down. EN low opens both
+strings, and the taps fall to 0 V through the main string.
+
+==========================  ==================================
+ladder figure               value (tt, 1.2 V, 27 C, schematic)
+==========================  ==================================
+static current              1.40 uA (1.68 uW)
+T0, T7, VPRE                0.4880, 0.7120, 0.4500 V
+VMID                        0.6000 V
+taps within 1 mV            4.2 us after EN
+==========================  ==================================
+
+OTA
+---
+
+The OTA (design/ota.sp) is a two-stage Miller amplifier. An NMOS pair (2/2 um) with cascodes
+works into a PMOS mirror (1/4 um), with its output on the INP side, so that the inverting
+PMOS second stage raises NW when X rises. A 7 Mohm rhigh string into an NMOS diode sets about
+0.14 uA of bias, and the tail takes twice that. The cascode gate is tapped from the same
+string. The second stage is three mirror units pulling NW up against a 5 : 13 rhigh divider
+(0.62 and 1.6 Mohm), which is also the clamp: the pull-up can only raise NW to VDD, and with the
+pull-up off the divider holds NW at 13/18 of VDD, which is 0.35 V of forward bias at 1.26 V and
+less at lower supplies. The clamp is a resistor ratio, so it does not move with the process.
+Compensation is 0.94 pF of cap_cmim with a 650 kohm rhigh nulling resistor, and NW carries
+2 pF of cap_cmim to VDD. EN low turns off the bias and the divider and pulls NW to VDD.
+
+A resistive second stage has a gain of (clamp forward bias - forward bias) / (n UT), so the
+loop gain falls to nothing as the forward bias approaches the clamp. This is intended, because
+a loop on the clamp must show no unity crossing. The second stage draws NW / 1.6 Mohm, 0.75 uA
+at NW = VDD and 0.54 uA at the clamp, and the bias and tail add 0.42 uA at tt. The OTA draws
+1.06 uA at 0.22 V of forward bias and would draw 1.17 uA with none, just inside its 1.2 uA.
+
+Loop benches
+------------
+
+benches/loop.sp breaks the loop at NW between the OTA and the core, and measures the loop gain
+with Tian's series-voltage and shunt-current injection. nikread/loopgain.py combines the two
+runs, refuses a loop whose low-frequency gain is not positive (positive feedback), and prints
+pm_deg only where the gain falls through one. The deck calls it through ngspice's shell command,
+so that the bench needs no post entry. fbb_v is VDD minus NW at the operating point, and
+x_error_mv is the replica output against VMID, which shows whether the loop regulates.
+
+benches/loopstart.sp steps EN from the powered-down state (taps at 0 V, NW at VDD) and times NW
+to within 2 mV of its final value, the taps T0, T7 and VPRE and VMID to within 1 mV. 2 mV of NW
+moves the PMOS threshold by well under 1 mV through the body effect, which is far below any
+offset budget. The strobe is held low, so the latch kick on NW is not part of this figure.
+benches/well.sp holds STB high after the loop has settled, with equal lines so that latches 0 to
+3 decide high and 4 to 6 low, and prints the current into the core's NW only when all seven
+outputs sit within a fifth of the supply of a rail.
+
+Runs
+----
+
+No design/core.sp existed on any branch while these runs were made. Every figure below comes
+from a scratch copy of the project in which a stand-in core joins seven copies of the latch
+group's design/latch.sp (commit 8efd77f) and their design/replica.sp on one NW net, without
+wire loads. The figures are schematic, made with the deck's own corner from ``signoff sim
+signoff/nikread.toml BENCH --corner CORNER --samples 0`` in that copy, and must be rerun once
+design/core.sp exists.
+
+=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
+corner     fbb_v  loop gain   unity     pm_deg   t_settle  t_taps     t_vmid    i_well  ladder   OTA
+           V      dB          kHz       deg      us        us         us        nA      uA       uA
+=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
+tt         0.220  42.3        100       89.2     7.9       4.2        2.8       0.51    1.40     1.06
+ss_cold    0.156  45.4        62        94.8     7.0       1.9        4.0       0.12    1.00     0.74
+ff_hot     0.151  39.2        159       89.4     5.2       2.5        1.7       0.73    2.29     1.86
+fs_cold    0.317  -125.4      none      none     10.7      4.1        3.0       12.2    1.25     0.87
+sf_hot     0.024  -48.5       none      none     4.1       8.9        2.5       0.13    1.70     1.44
+=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
+
+i_well is taken at 85 C at every corner, as its row sets. At fs_cold the loop sits on the
+lower clamp (0.317 V is 13/18 of 1.14 V) and at sf_hot on VDD, so neither has a phase margin
+and both miss the project's forward-bias row. A DC sweep of the replica alone, NW against X at
+VMID, shows why: the replica balances at 0.517 V of forward bias at fs_cold and at 0.205 V of
+reverse bias at sf_hot, a spread of 0.72 V against a 0.33 V clamp, so no centring of the
+replica's width ratio can bring both inside. This is the limit that the plan's R9 measurement
+predicted, and the attempts it names (longer devices, lower current density in the replica)
+belong to the replica.
+
+The same copy also ran the loop bench at the crossings of the specification's ranges, with
+``--at`` on the corner named. fs_cold at 1.26 V sits on its clamp at 0.350 V, which shows that
+the clamp stays inside 0.35 V at the highest supply.
+
+==================  =====  =========  =======  ========  ========
+run                 fbb_v  loop gain  pm_deg   t_settle  t_taps
+                    V      dB         deg      us        us
+==================  =====  =========  =======  ========  ========
+ff_hot, 1.14 V      0.197  38.1       85.1     5.1       2.5
+ss_cold, 1.26 V     0.118  45.4       98.2     2.2       1.8
+tt, 0 C             0.242  42.3       88.2
+tt, 85 C            0.137  39.6       91.5
+fs_cold, 1.26 V     0.350  -117.5     none
+sf_hot, 1.14 V      0.024  -43.0      none
+==================  =====  =========  =======  ========  ========
+
+One run of each bench took, in CPU time at one thread including signoff's own work: loop 5 to
+6.5 s, loopstart 19 to 21 s, well 20 to 23 s.
+
+Design notes
+------------
+
+Cascoded input pair
+  The first cut had no cascodes and gave a first-stage gain of 30. The long lv NMOS has an
+  Early voltage near 1 V at 0.15 uA (gds 0.14 uS at L = 2 um), while the PMOS load's is over
+  20 V. Cascodes on the pair, biased from the bias string, raised the OTA gain to about 300
+  and the loop gain at tt from 21 dB to 42 dB.
+
+Phase margin and the NW load
+  With 4 pF on NW and a 150 kohm nulling resistor the margin was 56 degrees with a 1 pF load
+  estimate. The second pole sits at (gm6 + 1 / Rout) / C_NW, so NW now carries 2 pF and the
+  nulling resistor is 650 kohm, which puts the zero in the left half-plane.
+
+Breaking the loop with an inductor
+  An LC break (1 GH in series, 1 F injection) gave 79 degrees where Tian's method gave 72 with
+  the same circuit, because the inductor hides the core's well load from the OTA's output.
+  The bench uses injection only.
+
+Tap switch charge and leakage
+  The first precharge switches (4/0.13 um NMOS) put a 1 to 3 mV step on the taps as PRE fell,
+  and with the precharge string floating after the pulse a leaking top switch at sf_hot lifted
+  the string and pushed current into the taps. Taps then took 10.8 us at sf_hot. The switches
+  are now 1/0.13 um transmission gates whose two halves cancel, PRE falls slowly, the
+  precharge string stays on VSS, and the pulse is 4 us so that it covers NW's start-up, which
+  couples into the taps through the latches' PMOS gates. The worst corner is now 8.9 us.
+
+Tap shift from latch gate current
+  At sf_hot the taps settle 0.45 mV above their ladder-alone values, because gate current of the
+  latches' PMOS reference devices (gate at the tap, well near VDD) flows into each tap. It is a
+  common shift of all taps and far inside the error budget, but it is why the ladder's settled
+  value differs between the ladder-alone check and loopstart.
