@@ -3,8 +3,13 @@ body-control loop start-up
 
 * supply; enable rises at 1 us from the powered-down state, taps at 0 V
 VDD vdd 0 {vdd}
+* ladder and OTA on supplies of their own, for their settled currents
+VDDL vddl 0 {vdd}
+VDDO vddo 0 {vdd}
 VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
 REN enx en 1k
+* The strobe stays low: a strobed run moved NW by under 0.1 mV at the strobe instants, and its
+* edge kicks on NW and the taps would need sampling to be timed.
 VSTB stbx 0 0
 RSTB stbx stb 1k
 
@@ -15,9 +20,9 @@ CLP lp 0 1.2p
 CLN ln 0 1.2p
 
 * loop: ladder, core with the replica, OTA
-XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vddl 0 ladder
 XC lp ln t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q6 q5 q4 q3 q2 q1 q0 vdd 0 core
-XO x vmid en nw vdd 0 ota
+XO x vmid en nw vddo 0 ota
 CNW nw 0 50f
 
 * encoder inputs
@@ -31,7 +36,7 @@ CQ0 q0 0 5f
 
 .control
 set num_threads=1
-save nw vmid vpre t0 t7 vdd
+save nw vmid vpre t0 t7 vdd VDDL#branch VDDO#branch
 tran 10n 40u
 
 * final values from the last 2 us
@@ -40,6 +45,8 @@ meas tran vmid_end avg v(vmid) from=38u to=40u
 meas tran vpre_end avg v(vpre) from=38u to=40u
 meas tran t0_end avg v(t0) from=38u to=40u
 meas tran t7_end avg v(t7) from=38u to=40u
+meas tran i_ladder avg i(VDDL) from=38u to=40u
+meas tran i_ota avg i(VDDO) from=38u to=40u
 
 * NW within 2 mV, taps and VMID within 1 mV
 let nw_err = abs(v(nw) - nw_end)
@@ -64,6 +71,10 @@ let fbb_end_v = v(vdd)[length(v(vdd)) - 1] - nw_end
 print t_settle_us
 print t_taps_us
 print t_vmid_us
+let i_ladder_ua = -i_ladder * 1e6
+let i_ota_ua = -i_ota * 1e6
 print fbb_end_v
+print i_ladder_ua
+print i_ota_ua
 .endc
 .end

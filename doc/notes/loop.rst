@@ -111,6 +111,15 @@ fs_cold, 1.26 V     0.350  -117.5     none
 sf_hot, 1.14 V      0.024  -43.0      none
 ==================  =====  =========  =======  ========  ========
 
+A strobed start-up (STB high for 250 ns every 1 us from 0.5 us after EN, otherwise the
+loopstart deck, tt, same stand-in core, one run of 40 us) shows the latch kicks that the
+loopstart figure leaves out. NW steps up by 4.5 mV within 20 ns of each STB rise and down by
+8 mV at its fall, and the taps see edge kicks of up to 5.5 mV, back within 0.15 mV by the next
+strobe. Sampled 10 ns before each strobe, NW settles to within 2 mV between 6.5 and 9.5 us after
+EN and then sits within 0.1 mV of the unstrobed value. The loopstart bench keeps STB low,
+because timing the settled value through those kicks needs sampling at the strobe instants,
+and a 1 us time step for that sampling made ngspice stop with 'timestep too small'.
+
 One run of each bench took, in CPU time at one thread including signoff's own work: loop 5 to
 6.5 s, loopstart 19 to 21 s, well 20 to 23 s.
 
