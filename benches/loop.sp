@@ -17,7 +17,7 @@ CLN ln 0 1.2p
 
 * loop: ladder, core with the replica, OTA
 XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
-XC lp ln t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q6 q5 q4 q3 q2 q1 q0 vdd 0 core
+XC lp ln t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q0 q1 q2 q3 q4 q5 q6 vdd 0 core
 XO x vmid en nwo vdd 0 ota
 * NW wire between the OTA and the core's well strip
 CNW nw 0 50f
