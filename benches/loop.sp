@@ -35,6 +35,10 @@ CQ0 q0 0 5f
 Vinj nw nwo dc 0 ac 1
 Iinj 0 nwo dc 0 ac 0
 
+* Start the operating point near the loop's balance: from a cold start the latches' floating
+* reset nodes make gmin stepping fail, and source stepping costs ten seconds.
+.nodeset v(nw)={vdd-0.2} v(nwo)={vdd-0.2} v(x)={vdd/2}
+
 .control
 set num_threads=1
 save nw nwo x vmid vdd Vinj#branch

@@ -22,6 +22,10 @@ CNW nw 0 50f
 * current into the core's well
 VW nwo nw 0
 
+* Start the operating point near the loop's balance: from a cold start the latches' floating
+* reset nodes make gmin stepping fail, and source stepping costs ten seconds.
+.nodeset v(nw)={vdd-0.2} v(nwo)={vdd-0.2} v(x)={vdd/2}
+
 * encoder inputs
 CQ6 q6 0 5f
 CQ5 q5 0 5f
