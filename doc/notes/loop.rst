@@ -68,60 +68,65 @@ outputs sit within a fifth of the supply of a rail.
 Runs
 ----
 
-No design/core.sp existed on any branch while these runs were made. Every figure below comes
-from a scratch copy of the project in which a stand-in core joins seven copies of the latch
-group's design/latch.sp (commit 8efd77f) and their design/replica.sp on one NW net, without
-wire loads. The figures are schematic, made with the deck's own corner from ``signoff sim
-signoff/nikread.toml BENCH --corner CORNER --samples 0`` in that copy, and must be rerun once
-design/core.sp exists.
+Every figure below is schematic. The runs used the latch group's design/latch.sp,
+design/replica.sp and design/core.sp as committed on their branch at f2c6a2b, copied into the
+worktree and not part of this group's commits. Each comes from the project root with
 
-=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
-corner     fbb_v  loop gain   unity     pm_deg   t_settle  t_taps     t_vmid    i_well  ladder   OTA
-           V      dB          kHz       deg      us        us         us        nA      uA       uA
-=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
-tt         0.220  42.3        100       89.2     7.9       4.2        2.8       0.51    1.40     1.06
-ss_cold    0.156  45.4        62        94.8     7.0       1.9        4.0       0.12    1.00     0.74
-ff_hot     0.151  39.2        159       89.4     5.2       2.5        1.7       0.73    2.29     1.86
-fs_cold    0.317  -125.4      none      none     10.7      4.1        3.0       12.2    1.25     0.87
-sf_hot     0.024  -48.5       none      none     4.1       8.9        2.5       0.13    1.70     1.44
-=========  =====  ==========  ========  =======  ========  =========  ========  ======  =======  =======
+    signoff sim signoff/nikread.toml BENCH --corner CORNER --samples 0
 
-i_well is taken at 85 C at every corner, as its row sets. At fs_cold the loop sits on the
-lower clamp (0.317 V is 13/18 of 1.14 V) and at sf_hot on VDD, so neither has a phase margin
-and both miss the project's forward-bias row. A DC sweep of the replica alone, NW against X at
-VMID, shows why: the replica balances at 0.517 V of forward bias at fs_cold and at 0.205 V of
-reverse bias at sf_hot, a spread of 0.72 V against a 0.33 V clamp, so no centring of the
-replica's width ratio can bring both inside. This is the limit that the plan's R9 measurement
-predicted, and the attempts it names (longer devices, lower current density in the replica)
-belong to the replica.
+(BENCH is loop, loopstart or well), and the crossings below add ``--at`` to the corner named.
 
-The same copy also ran the loop bench at the crossings of the specification's ranges, with
-``--at`` on the corner named. fs_cold at 1.26 V sits on its clamp at 0.350 V, which shows that
-the clamp stays inside 0.35 V at the highest supply.
+=========  =====  =======  =========  ======  =====  ========  ======  ======  ======  =====  =====
+corner     fbb_v  x_error  loop gain  unity   pm     t_settle  t_taps  t_vmid  i_well  ladder OTA
+           V      mV       dB         kHz     deg    us        us      us      nA      uA     uA
+=========  =====  =======  =========  ======  =====  ========  ======  ======  ======  =====  =====
+tt         0.220  -0.12    42.3       99      88.4   7.8       1.4     2.9     0.51    1.40   1.06
+ss_cold    0.156  0.00     45.4       62      94.3   6.3       1.9     4.1     0.12    1.00   0.74
+ff_hot     0.151  0.08     39.2       159     88.7   5.2       4.3     1.7     0.73    2.29   1.86
+fs_cold    0.317  -52.3    -125.4     none    none   10.9      4.1     3.0     12.2    1.25   0.87
+sf_hot     0.024  47.3     -48.5      none    none   4.1       8.8     2.5     0.13    1.70   1.44
+=========  =====  =======  =========  ======  =====  ========  ======  ======  ======  =====  =====
 
-==================  =====  =========  =======  ========  ========
-run                 fbb_v  loop gain  pm_deg   t_settle  t_taps
-                    V      dB         deg      us        us
-==================  =====  =========  =======  ========  ========
-ff_hot, 1.14 V      0.197  38.1       85.1     5.1       2.5
-ss_cold, 1.26 V     0.118  45.4       98.2     2.2       1.8
-tt, 0 C             0.242  42.3       88.2
-tt, 85 C            0.137  39.6       91.5
+i_well is taken at 85 C at every corner, as its row sets, and the forward bias there is lower
+(0.137 V at tt). At fs_cold the loop rests on the lower clamp (0.317 V is 13/18 of 1.14 V) and
+at sf_hot on VDD, so neither has a unity crossing and the loop bench prints no margin. The
+forward-bias row passes at fs_cold all the same, because the clamp at 1.14 V lies inside its
+0.33 V limit, so the loop_regulation row holds the replica's error instead.
+
+A DC sweep of the replica alone (NW swept, X compared with VMID at VDD / 2, a scratch deck)
+shows why both corners clamp. The replica balances at 0.517 V of forward bias at fs_cold and at
+0.205 V of reverse bias at sf_hot, a spread of 0.72 V against a 0.33 V clamp, so no centring of
+its width ratio can bring both inside. This is the limit that the plan's R9 measurement
+predicted, and the attempts that it names (longer devices, lower current density in the
+replica) belong to the replica. The replica's gain from NW to X is -0.20 to -0.28.
+
+==================  =====  =========  =====  ========  ======
+crossing            fbb_v  loop gain  pm     t_settle  t_taps
+                    V      dB         deg    us        us
+==================  =====  =========  =====  ========  ======
+ff_hot, 1.14 V      0.197  38.1       84.3   5.1       2.5
+ss_cold, 1.26 V     0.118  45.4       97.8   2.9       1.8
+tt, 0 C             0.242  42.3       87.5
+tt, 85 C            0.137  39.6       91.0
 fs_cold, 1.26 V     0.350  -117.5     none
-sf_hot, 1.14 V      0.024  -43.0      none
-==================  =====  =========  =======  ========  ========
+sf_hot, 1.14 V      0.024  -43.1      none
+==================  =====  =========  =====  ========  ======
+
+fs_cold at 1.26 V rests on its clamp at 0.350 V, which shows that the clamp stays inside
+0.35 V at the highest supply.
 
 A strobed start-up (STB high for 250 ns every 1 us from 0.5 us after EN, otherwise the
-loopstart deck, tt, same stand-in core, one run of 40 us) shows the latch kicks that the
-loopstart figure leaves out. NW steps up by 4.5 mV within 20 ns of each STB rise and down by
-8 mV at its fall, and the taps see edge kicks of up to 5.5 mV, back within 0.15 mV by the next
-strobe. Sampled 10 ns before each strobe, NW settles to within 2 mV between 6.5 and 9.5 us after
-EN and then sits within 0.1 mV of the unstrobed value. The loopstart bench keeps STB low,
-because timing the settled value through those kicks needs sampling at the strobe instants,
-and a 1 us time step for that sampling made ngspice stop with 'timestep too small'.
+loopstart deck, tt, one 40 us run with a stand-in core of seven design/latch.sp and the
+replica) shows the latch kicks that the loopstart figure leaves out. NW steps up by 4.5 mV
+within 20 ns of each STB rise and down by 8 mV at its fall, and the taps see edge kicks of up
+to 5.5 mV, back within 0.15 mV by the next strobe. Sampled 10 ns before each strobe, NW settles
+to within 2 mV between 6.5 and 9.5 us after EN and then sits within 0.1 mV of the unstrobed
+value. The loopstart bench keeps STB low, because timing the settled value through those kicks
+needs sampling at the strobe instants, and a 1 us time step for that sampling made ngspice stop
+with 'timestep too small'.
 
-One run of each bench took, in CPU time at one thread including signoff's own work: loop 5 to
-6.5 s, loopstart 19 to 21 s, well 20 to 23 s.
+CPU time of one run at one thread, including signoff's own work: loop 2.3 to 5.1 s, loopstart
+16.7 to 19.5 s, well 16.2 to 22.8 s.
 
 Design notes
 ------------
