@@ -18,14 +18,18 @@ for about 4 us after EN rises. The pulse comes from a 2 Mohm, 2.9 pF rhigh-cap_c
 inverter and a NAND with EN, and PRE falls slowly through a weak pull-down. EN low opens both
 strings, and the taps fall to 0 V through the main string.
 
-==========================  ==================================
-ladder figure               value (tt, 1.2 V, 27 C, schematic)
-==========================  ==================================
+==========================  ================================
+ladder figure               value (loopstart, tt, schematic)
+==========================  ================================
 static current              1.40 uA (1.68 uW)
-T0, T7, VPRE                0.4880, 0.7120, 0.4500 V
+T0, T7, VPRE                0.4881, 0.7120, 0.4501 V
 VMID                        0.6000 V
-taps within 1 mV            4.2 us after EN
-==========================  ==================================
+taps within 1 mV            1.4 us after EN
+==========================  ================================
+
+The settled taps sit up to 0.1 mV above their ideal fractions at tt and 0.45 mV at sf_hot,
+because gate current of the latches' PMOS reference devices (gate at the tap, well near VDD)
+flows into each tap. It is a common shift of all taps.
 
 OTA
 ---
@@ -154,9 +158,3 @@ Tap switch charge and leakage
   are now 1/0.13 um transmission gates whose two halves cancel, PRE falls slowly, the
   precharge string stays on VSS, and the pulse is 4 us so that it covers NW's start-up, which
   couples into the taps through the latches' PMOS gates. The worst corner is now 8.9 us.
-
-Tap shift from latch gate current
-  At sf_hot the taps settle 0.45 mV above their ladder-alone values, because gate current of the
-  latches' PMOS reference devices (gate at the tap, well near VDD) flows into each tap. It is a
-  common shift of all taps and far inside the error budget, but it is why the ladder's settled
-  value differs between the ladder-alone check and loopstart.
