@@ -139,7 +139,7 @@ Cascoded input pair
   The first cut had no cascodes and gave a first-stage gain of 30. The long lv NMOS has an
   Early voltage near 1 V at 0.15 uA (gds 0.14 uS at L = 2 um), while the PMOS load's is over
   20 V. Cascodes on the pair, biased from the bias string, raised the OTA gain to about 300
-  and the loop gain at tt from 21 dB to 42 dB.
+  and the loop gain at tt from 21 dB to 39 dB with a development replica estimate.
 
 Phase margin and the NW load
   With 4 pF on NW and a 150 kohm nulling resistor the margin was 56 degrees with a 1 pF load
@@ -156,5 +156,6 @@ Tap switch charge and leakage
   and with the precharge string floating after the pulse a leaking top switch at sf_hot lifted
   the string and pushed current into the taps. Taps then took 10.8 us at sf_hot. The switches
   are now 1/0.13 um transmission gates whose two halves cancel, PRE falls slowly, the
-  precharge string stays on VSS, and the pulse is 4 us so that it covers NW's start-up, which
-  couples into the taps through the latches' PMOS gates. The worst corner is now 8.9 us.
+  precharge string stays on VSS, and the pulse is 4 us so that it covers the first microseconds
+  of NW's start-up, during which the taps drifted by about 1 mV after the old 2 us pulse. The
+  worst corner is now 8.8 us (sf_hot).
