@@ -132,6 +132,20 @@ with 'timestep too small'.
 CPU time of one run at one thread, including signoff's own work: loop 2.3 to 5.1 s, loopstart
 16.7 to 19.5 s, well 16.2 to 22.8 s.
 
+Power-down and planted fault
+----------------------------
+
+With EN low the OTA draws 0.25 nA and holds NW at VDD (scratch operating point, tt). The ladder,
+enabled for 19 us and then disabled, had its taps at 1.8 mV and falling 40 us later, with
+0.86 nA left in its supply (scratch transient of the ladder alone, tt).
+
+The fault ota_inputs_swapped (tests/faults/ota_inputs_swapped.patch) wires the OTA's pair to
+the opposite inputs. The loop then has positive feedback and parks NW on a clamp, and the loop
+bench gives 0.333, 0.013, 0.345, 0.014 and 0.345 V of forward bias at tt, ss_cold, ff_hot,
+fs_cold and sf_hot, each outside the forward-bias row. ``signoff run signoff/nikread.toml
+--only faults`` passed it in a scratch copy of the project that held stand-in cimcell and seq
+files.
+
 Design notes
 ------------
 
