@@ -33,9 +33,15 @@ XCQ5 Q5 0 cparasitic c=3f
 XCQ6 Q6 0 cparasitic c=3f
 XCCAP CAP 0 cparasitic c=12f
 
+* Default accuracy is enough for decisions with 30 mV of margin, and a tenth of the run time.
+.option reltol=1e-3
+
 .control
+* Keep the analog timestep control when the encoder's bridges are present; ngspice would
+* otherwise cut trtol to 1 and double the number of timepoints.
+set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
-tran 0.5n 44.8u
+tran 5n 36.8u 0 50n
 let charge = integ(-i(vdd))
 wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2)
 + v(xdut.lp) v(xdut.ln) charge
