@@ -33,8 +33,9 @@ XCQ5 Q5 0 cparasitic c=3f
 XCQ6 Q6 0 cparasitic c=3f
 XCCAP CAP 0 cparasitic c=12f
 
-* Default accuracy is enough for decisions with 30 mV of margin, and a tenth of the run time.
-.option reltol=1e-3
+* Default accuracy and trapezoidal integration are enough for decisions with 30 mV of margin.
+* Gear at this reltol stopped with 'timestep too small' at the first clock edge after EN.
+.option reltol=1e-3 method=trap
 
 .control
 * Keep the analog timestep control when the encoder's bridges are present; ngspice would
