@@ -38,9 +38,6 @@ XCCAP CAP 0 cparasitic c=12f
 .option reltol=1e-3 method=trap
 
 .control
-* Keep the analog timestep control when the encoder's bridges are present; ngspice would
-* otherwise cut trtol to 1 and double the number of timepoints.
-set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
 tran 5n 36.8u 0 50n
 let charge = integ(-i(vdd))
