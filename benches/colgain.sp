@@ -1,9 +1,7 @@
 Column law: unit of sum and line common mode
 
 .include design/cimcol.sp
-
-* latch input load on each line, assumed until the latch is measured
-.param clatch=30f
+.include design/core.sp
 
 VCOL vddc 0 {vdd}
 
@@ -37,9 +35,17 @@ XCOL a1 a1 a1 a1 a2 a2 a2 a2 a3 a3 a3 a3 a3 a3 a3 a3
 + w1 w1 w1 w1 w2 w2 w2 w2 w3 w3 w3 w3 w3 w3 w3 w3
 + drv pre vpre lp ln vddc 0 cimcol
 
-* plain capacitors, because gate capacitance does not follow the MIM corner
-CLP lp 0 {7*clatch}
-CLN ln 0 {7*clatch}
+* the seven latches in reset as the lines' load, taps at mid-supply through the ladder's impedance
+VT tsrc 0 {vdd/2}
+RT0 tsrc t0 30k
+RT1 tsrc t1 30k
+RT2 tsrc t2 30k
+RT3 tsrc t3 30k
+RT4 tsrc t4 30k
+RT5 tsrc t5 30k
+RT6 tsrc t6 30k
+RT7 tsrc t7 30k
+XCORE lp ln t0 t1 t2 t3 t4 t5 t6 t7 tsrc 0 0 vddc x q0 q1 q2 q3 q4 q5 q6 vddc 0 core
 
 .option method=gear reltol=1e-4
 .save v(lp) v(ln) v(vddc) i(vcol)

@@ -7,7 +7,7 @@ nikread whole circuit, 24 column patterns
 
 * supply and clock
 VDD vdd 0 {vdd}
-VCLK clk_src 0 PULSE(0 {vdd} 0 1n 1n 124n 250n)
+VCLK clk_src 0 PULSE(0 {vdd} 0 0.3n 0.3n 124.7n 250n)
 RCLK clk_src CLK 200
 
 * read-out
@@ -33,13 +33,12 @@ XCQ5 Q5 0 cparasitic c=3f
 XCQ6 Q6 0 cparasitic c=3f
 XCCAP CAP 0 cparasitic c=12f
 
-* Default accuracy and trapezoidal integration are enough for decisions with 30 mV of margin.
-* Gear at this reltol stopped with 'timestep too small' at the first clock edge after EN.
-.option reltol=1e-3 method=trap
-
 .control
+* Keep the analog timestep control when the encoder's bridges are present; ngspice would
+* otherwise cut trtol to 1 and double the number of timepoints.
+set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
-tran 5n 36.8u 0 50n
+tran 1n 37u 0 10n
 let charge = integ(-i(vdd))
 wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2)
 + v(xdut.lp) v(xdut.ln) charge

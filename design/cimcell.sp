@@ -29,18 +29,19 @@ XM17 AN BP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=5.1e-14 as=5.1e-14 pd=0.98u p
 XM18 AN BP VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
 
 * plate sections, top plates on the lines
-* alpha 6.85 um square is 72 fF, 0.0423 of a 1.70 pF line (see cimcol)
-XC1 LP AP cap_cmim w=6.85u l=6.85u
-XC2 LN AN cap_cmim w=6.85u l=6.85u
-* beta 3.47 um square is 18.6 fF, 0.26 of alpha
-XC3 LP BP cap_cmim w=3.47u l=3.47u
-XC4 LN BN cap_cmim w=3.47u l=3.47u
+* alpha 8.76 um square is 117 fF, 0.0423 of a 2.76 pF line; the 0.41 pF beside the cells
+* was measured on the lines before the strobe in the whole-circuit bench
+XC1 LP AP cap_cmim w=8.76u l=8.76u
+XC2 LN AN cap_cmim w=8.76u l=8.76u
+* beta 4.44 um square is 30.3 fF, 0.26 of alpha
+XC3 LP BP cap_cmim w=4.44u l=4.44u
+XC4 LN BN cap_cmim w=4.44u l=4.44u
 
 * bottom plates to substrate
 * Metal5 plate at about 30 aF/um2 with fringe, plus the driver's wire
-XC5 AP VSS cparasitic c=2.0f
-XC6 AN VSS cparasitic c=2.0f
-XC7 BP VSS cparasitic c=0.8f
-XC8 BN VSS cparasitic c=0.8f
+XC5 AP VSS cparasitic c=3.3f
+XC6 AN VSS cparasitic c=3.3f
+XC7 BP VSS cparasitic c=1.3f
+XC8 BN VSS cparasitic c=1.3f
 
 .ends cimcell
