@@ -52,6 +52,8 @@ setplot const
 * Bisect each outer threshold at each common mode from a 256 mV bracket. One transient
 * runs all conversions: it pauses in each reset phase, reads the SR outputs and sets the
 * next input, which settles through the line's RC well before the next strobe.
+* The first strobe is left unread, because the operating point leaves the floating quad
+* nodes at arbitrary levels.
 let conv = 0
 foreach tap 0 6
   foreach cm 0.45 0.6 0.75
@@ -77,11 +79,11 @@ foreach tap 0 6
       let vneg = $cm - vd / 2
       alter vp dc = vpos
       alter vn dc = vneg
-      let tread = conv * 1e-6 + 500e-9
+      let tread = conv * 1e-6 + 1.5e-6
       set tr = "$&tread"
       stop when time = $tr
       if conv = 0
-        tran 10n 60u
+        tran 10n 61u
       else
         resume
       end

@@ -61,6 +61,8 @@ let vcm0 = op1.vcm_in
 
 * Bisect each threshold from a 256 mV bracket about its tap difference, in one transient
 * that pauses in each reset phase to read the SR outputs and set the next input.
+* The first strobe is left unread, because the operating point leaves the floating quad
+* nodes at arbitrary levels.
 let conv = 0
 foreach tap 0 1 2 3 4 5 6
   let lo = op1.ref_tap{$tap} - 0.128
@@ -80,11 +82,11 @@ foreach tap 0 1 2 3 4 5 6
     let vneg = vcm0 - vd / 2
     alter vp dc = vpos
     alter vn dc = vneg
-    let tread = conv * 1e-6 + 500e-9
+    let tread = conv * 1e-6 + 1.5e-6
     set tr = "$&tread"
     stop when time = $tr
     if conv = 0
-      tran 5n 80u
+      tran 5n 81u
     else
       resume
     end

@@ -53,6 +53,8 @@ setplot const
 let vcm0 = op1.vcm_in
 
 * bisect the threshold from a 192 mV bracket in nine conversions of one transient
+* The first strobe is left unread, because the operating point leaves the floating quad
+* nodes at arbitrary levels.
 let lo = op1.ref_tap3 - 0.096
 let hi = op1.ref_tap3 + 0.096
 let n = 0
@@ -70,11 +72,11 @@ while n < 9
   let vneg = vcm0 - vd / 2
   alter vp dc = vpos
   alter vn dc = vneg
-  let tread = n * 1e-6 + 500e-9
+  let tread = n * 1e-6 + 1.5e-6
   set tr = "$&tread"
   stop when time = $tr
   if n = 0
-    tran 10n 10u
+    tran 10n 11u
   else
     resume
   end
