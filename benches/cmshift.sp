@@ -4,10 +4,14 @@ outer-tap threshold shift over input common mode
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-REN enx en 1k
+* EN is static here and comes through an RC filter
+REN enx en 100k
+CEN en 0 1p
 
-* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
-VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
+* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
+* conversions.
+VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance
@@ -49,31 +53,34 @@ echo $ref0 > reference0.txt
 echo $ref6 > reference6.txt
 setplot const
 
-* Bisect each outer threshold at each common mode from a 256 mV bracket. One transient
-* runs all conversions: it pauses in each reset phase, reads the SR outputs and sets the
-* next input, which settles through the line's RC well before the next strobe.
+* Find each outer threshold at each common mode from a 64 mV bracket about its tap
+* difference, moving the bracket out by 64 mV while both ends agree, and bisect it to 1 mV.
+* One transient runs all conversions: it pauses in each reset phase, reads the SR outputs
+* and sets the next input, which settles through the line's RC well before the next strobe.
 * The first strobe is left unread, because the operating point leaves the floating quad
-* nodes at arbitrary levels.
+* nodes at arbitrary levels. A search that moves four times stops, and the post finds no
+* threshold in its record.
 let conv = 0
 foreach tap 0 6
   foreach cm 0.45 0.6 0.75
     if $tap = 0
-      let lo = $ref0 - 0.128
-      let hi = $ref0 + 0.128
+      let ref = $ref0
     else
-      let lo = $ref6 - 0.128
-      let hi = $ref6 + 0.128
+      let ref = $ref6
     end
-    let n = 0
-    while n < 10
-      if n = 0
-        let vd = lo
-      end
-      if n = 1
-        let vd = hi
-      end
-      if n > 1
+    let lo = ref - 0.032
+    let hi = ref + 0.032
+    let moves = 0
+    let stage = 0
+    while stage < 3
+      if stage = 2
         let vd = (lo + hi) / 2
+      else
+        if stage = 0
+          let vd = lo
+        else
+          let vd = hi
+        end
       end
       let vpos = $cm + vd / 2
       let vneg = $cm - vd / 2
@@ -83,7 +90,7 @@ foreach tap 0 6
       set tr = "$&tread"
       stop when time = $tr
       if conv = 0
-        tran 10n 61u
+        tran 50n 200u
       else
         resume
       end
@@ -92,16 +99,40 @@ foreach tap 0 6
       set qval = "$&qd"
       set vdval = "$&vd"
       echo $vdval $qval >> record{$tap}_{$cm}.txt
-      if n > 1
+      let goal = stage + 1
+      if stage = 0
+        if qd > 0
+          let hi = lo
+          let lo = lo - 0.064
+          let goal = 0
+          let moves = moves + 1
+        end
+      end
+      if stage = 1
+        if qd < 0
+          let lo = hi
+          let hi = hi + 0.064
+          let goal = 1
+          let moves = moves + 1
+        end
+      end
+      if stage = 2
         if qd > 0
           let hi = vd
         else
           let lo = vd
         end
+        let goal = 2
+        if hi - lo < 0.0011
+          let goal = 3
+        end
       end
+      if moves > 4
+        let goal = 3
+      end
+      let stage = goal
       delete all
       let conv = conv + 1
-      let n = n + 1
     end
   end
 end

@@ -4,10 +4,14 @@ comparator decision time at 10 mV overdrive
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-REN enx en 1k
+* EN is static here and comes through an RC filter
+REN enx en 100k
+CEN en 0 1p
 
-* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
-VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
+* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
+* conversions.
+VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance

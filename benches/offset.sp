@@ -4,10 +4,14 @@ comparator systematic offset at every tap, loop closed
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-REN enx en 1k
+* EN is static here and comes through an RC filter
+REN enx en 100k
+CEN en 0 1p
 
-* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
-VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
+* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
+* conversions.
+VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance
@@ -59,24 +63,26 @@ end
 setplot const
 let vcm0 = op1.vcm_in
 
-* Bisect each threshold from a 256 mV bracket about its tap difference, in one transient
-* that pauses in each reset phase to read the SR outputs and set the next input.
+* Find each threshold from a 64 mV bracket about its tap difference, moving the bracket out
+* by 64 mV while both ends agree, and bisect it to 1 mV, in one transient that pauses in each
+* reset phase to read the SR outputs and set the next input.
 * The first strobe is left unread, because the operating point leaves the floating quad
 * nodes at arbitrary levels.
 let conv = 0
 foreach tap 0 1 2 3 4 5 6
-  let lo = op1.ref_tap{$tap} - 0.128
-  let hi = op1.ref_tap{$tap} + 0.128
-  let n = 0
-  while n < 10
-    if n = 0
-      let vd = lo
-    end
-    if n = 1
-      let vd = hi
-    end
-    if n > 1
+  let lo = op1.ref_tap{$tap} - 0.032
+  let hi = op1.ref_tap{$tap} + 0.032
+  let moves = 0
+  let stage = 0
+  while stage < 3
+    if stage = 2
       let vd = (lo + hi) / 2
+    else
+      if stage = 0
+        let vd = lo
+      else
+        let vd = hi
+      end
     end
     let vpos = vcm0 + vd / 2
     let vneg = vcm0 - vd / 2
@@ -86,7 +92,7 @@ foreach tap 0 1 2 3 4 5 6
     set tr = "$&tread"
     stop when time = $tr
     if conv = 0
-      tran 5n 81u
+      tran 50n 200u
     else
       resume
     end
@@ -95,16 +101,40 @@ foreach tap 0 1 2 3 4 5 6
     set qval = "$&qd"
     set vdval = "$&vd"
     echo $vdval $qval >> record{$tap}.txt
-    if n > 1
+    let goal = stage + 1
+    if stage = 0
+      if qd > 0
+        let hi = lo
+        let lo = lo - 0.064
+        let goal = 0
+        let moves = moves + 1
+      end
+    end
+    if stage = 1
+      if qd < 0
+        let lo = hi
+        let hi = hi + 0.064
+        let goal = 1
+        let moves = moves + 1
+      end
+    end
+    if stage = 2
       if qd > 0
         let hi = vd
       else
         let lo = vd
       end
+      let goal = 2
+      if hi - lo < 0.0011
+        let goal = 3
+      end
     end
+    if moves > 4
+      let goal = 3
+    end
+    let stage = goal
     delete all
     let conv = conv + 1
-    let n = n + 1
   end
 end
 echo conversions = $&conv
