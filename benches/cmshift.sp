@@ -4,14 +4,10 @@ outer-tap threshold shift over input common mode
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-* EN is static here and comes through an RC filter
-REN enx en 100k
-CEN en 0 1p
+REN enx en 1k
 
-* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
-* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
-* conversions.
-VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
+* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
+VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance
@@ -57,9 +53,9 @@ setplot const
 * difference, moving the bracket out by 64 mV while both ends agree, and bisect it to 1 mV.
 * One transient runs all conversions: it pauses in each reset phase, reads the SR outputs
 * and sets the next input, which settles through the line's RC well before the next strobe.
-* The first strobe is left unread, because the operating point leaves the floating quad
-* nodes at arbitrary levels. A search that moves four times stops, and the post finds no
-* threshold in its record.
+* The first strobe is left unread, because the operating point leaves the latch outputs,
+* which float in reset, at arbitrary levels. A search that moves four times stops, and the
+* post then finds no threshold in its record.
 let conv = 0
 foreach tap 0 6
   foreach cm 0.45 0.6 0.75

@@ -4,14 +4,10 @@ comparator systematic offset at every tap, loop closed
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-* EN is static here and comes through an RC filter
-REN enx en 100k
-CEN en 0 1p
+REN enx en 1k
 
-* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
-* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
-* conversions.
-VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
+* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
+VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance
@@ -66,8 +62,8 @@ let vcm0 = op1.vcm_in
 * Find each threshold from a 64 mV bracket about its tap difference, moving the bracket out
 * by 64 mV while both ends agree, and bisect it to 1 mV, in one transient that pauses in each
 * reset phase to read the SR outputs and set the next input.
-* The first strobe is left unread, because the operating point leaves the floating quad
-* nodes at arbitrary levels.
+* The first strobe is left unread, because the operating point leaves the latch outputs,
+* which float in reset, at arbitrary levels.
 let conv = 0
 foreach tap 0 1 2 3 4 5 6
   let lo = op1.ref_tap{$tap} - 0.032

@@ -2,14 +2,10 @@ mid-tap comparator offset with the body-control loop
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
-* EN is static here and comes through an RC filter
-REN enx en 100k
-CEN en 0 1p
+REN enx en 1k
 
-* Strobe at 1 MS/s, high for 250 ns. Its edges take 0.5 ns, because with 0.1 and 0.2 ns
-* edges the transient stopped with 'timestep too small' at a strobe edge after some thirty
-* conversions.
-VSTB stbx 0 pulse(0 {vdd} 100n 0.5n 0.5n 250n 1u)
+* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
+VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
 RSTB stbx stb 200
 
 * mid taps and VMID from sources through the ladder's impedance and decoupling
@@ -57,8 +53,8 @@ setplot const
 let vcm0 = op1.vcm_in
 
 * bisect the threshold from a 192 mV bracket in nine conversions of one transient
-* The first strobe is left unread, because the operating point leaves the floating quad
-* nodes at arbitrary levels.
+* The first strobe is left unread, because the operating point leaves the latch outputs,
+* which float in reset, at arbitrary levels.
 let lo = op1.ref_tap3 - 0.096
 let hi = op1.ref_tap3 + 0.096
 let n = 0

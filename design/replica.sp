@@ -13,13 +13,11 @@ XMNT NT EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMPI PA VMID PT NW sg13_lv_pmos w=1.05u l=2u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
 XMNI NA VMID NT VSS sg13_lv_nmos w=0.24u l=2.8u ng=1 as=0.082p ad=0.082p ps=1.16u pd=1.16u
 
-* cross-coupled fingers, diode-connected in the half circuit
-XMPC X X PS NW sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNC X X NS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* series switches, a quarter of the latch's, on while enabled
-XMWP PA ENB PS VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XMWN NA EN NS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* Cross-coupled fingers, diode-connected in the half circuit. The latch's series switches,
+* closed in evaluation, are left out: an always-on copy here made the comparator benches stop
+* with 'timestep too small' at a strobe edge after some thirty conversions.
+XMPC X X PA NW sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNC X X NA VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * quad holds, off while enabled as in the latch's evaluation
 XMRP PA EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
