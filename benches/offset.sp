@@ -32,6 +32,22 @@ CQ4 q4 0 5f
 CQ5 q5 0 5f
 CQ6 q6 0 5f
 
+* give the operating point a start for each latch's outputs, which float in reset
+.nodeset v(xc.xl0.oa)={vdd/2} v(xc.xl0.ob)={vdd/2} v(xc.xl0.psa)={0.7*vdd} v(xc.xl0.psb)={0.7*vdd}
++ v(xc.xl0.nsa)={0.35*vdd} v(xc.xl0.nsb)={0.35*vdd}
+.nodeset v(xc.xl1.oa)={vdd/2} v(xc.xl1.ob)={vdd/2} v(xc.xl1.psa)={0.7*vdd} v(xc.xl1.psb)={0.7*vdd}
++ v(xc.xl1.nsa)={0.35*vdd} v(xc.xl1.nsb)={0.35*vdd}
+.nodeset v(xc.xl2.oa)={vdd/2} v(xc.xl2.ob)={vdd/2} v(xc.xl2.psa)={0.7*vdd} v(xc.xl2.psb)={0.7*vdd}
++ v(xc.xl2.nsa)={0.35*vdd} v(xc.xl2.nsb)={0.35*vdd}
+.nodeset v(xc.xl3.oa)={vdd/2} v(xc.xl3.ob)={vdd/2} v(xc.xl3.psa)={0.7*vdd} v(xc.xl3.psb)={0.7*vdd}
++ v(xc.xl3.nsa)={0.35*vdd} v(xc.xl3.nsb)={0.35*vdd}
+.nodeset v(xc.xl4.oa)={vdd/2} v(xc.xl4.ob)={vdd/2} v(xc.xl4.psa)={0.7*vdd} v(xc.xl4.psb)={0.7*vdd}
++ v(xc.xl4.nsa)={0.35*vdd} v(xc.xl4.nsb)={0.35*vdd}
+.nodeset v(xc.xl5.oa)={vdd/2} v(xc.xl5.ob)={vdd/2} v(xc.xl5.psa)={0.7*vdd} v(xc.xl5.psb)={0.7*vdd}
++ v(xc.xl5.nsa)={0.35*vdd} v(xc.xl5.nsb)={0.35*vdd}
+.nodeset v(xc.xl6.oa)={vdd/2} v(xc.xl6.ob)={vdd/2} v(xc.xl6.psa)={0.7*vdd} v(xc.xl6.psb)={0.7*vdd}
++ v(xc.xl6.nsa)={0.35*vdd} v(xc.xl6.nsb)={0.35*vdd}
+
 .control
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 xc.qb0 xc.qb1 xc.qb2 xc.qb3 xc.qb4 xc.qb5 xc.qb6 vdd nw t0 t1 t2 t3 t4 t5 t6 t7 inp inn

@@ -36,6 +36,10 @@ CNW nw 0 150f
 CQ3 q3 0 5f
 CQB3 qb3 0 5f
 
+* give the operating point a start for each latch's outputs, which float in reset
+.nodeset v(xl3.oa)={vdd/2} v(xl3.ob)={vdd/2} v(xl3.psa)={0.7*vdd} v(xl3.psb)={0.7*vdd}
++ v(xl3.nsa)={0.35*vdd} v(xl3.nsb)={0.35*vdd}
+
 .control
 set num_threads=1
 save q3 qb3 vdd nw t3 t4 inp inn
