@@ -6,8 +6,9 @@ VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
 REN enx en 1k
 
-* strobe at 1 MS/s with 0.1 ns edges, high for 250 ns
-VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
+* Strobe at 1 MS/s, high for 250 ns, with 0.2 ns edges. With 0.1 ns edges the run at ss_cold
+* and 0.45 V stopped with 'timestep too small' at a strobe edge after 58 conversions.
+VSTB stbx 0 pulse(0 {vdd} 100n 0.2n 0.2n 250n 1u)
 RSTB stbx stb 200
 
 * column lines from sources through the refresh path, loaded by the line capacitance

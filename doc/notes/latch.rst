@@ -196,8 +196,9 @@ Figures of the second cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each from the project root with ``signoff sim signoff/nikread.toml BENCH --corner C
---samples 0`` (``--at`` as listed), schematic. The cmshift, offset and 0.75 V decision runs
-used commit cae49b7, the others 39b5e6b, which adds only the benches' ``.nodeset``.
+--samples 0`` (``--at`` as listed), schematic. The cmshift and offset runs used commit cae49b7,
+the sigma and replica_sweep runs 39b5e6b, which adds only the benches' ``.nodeset``, and the
+decision runs the commit that gives the decision bench 0.2 ns strobe edges.
 
 ==============  ===================  ==================================  ===========  =========
 bench           corner, at           figure                              limit        CPU a run
@@ -206,8 +207,8 @@ cmshift         tt                   outer_shift_mv 4                    25     
 cmshift         ss_cold              outer_shift_mv 59                   25 (missed)  68 s
 cmshift         ff_hot               outer_shift_mv 15                   25           66 s
 offset          tt, vcm=0.6          max_abs_offset_mv 5.5               30           73 s
-decision        ss_cold, vcm=0.75    t_decide_ns 3.3                     5            123 s
-decision        ss_cold, vcm=0.45    no figure ('timestep too small')    5            86 s
+decision        ss_cold, vcm=0.75    t_decide_ns 3.33                    5            113 s
+decision        ss_cold, vcm=0.45    t_decide_ns 3.82                    5            103 s
 sigma           tt, vcm=0.6          offset_mv 2.25                      --           4.0 s
 sigma           tt, vcm=0.6,         sigma 20.1 mV (first cut: 10.2)     10 (missed)  97 s
                 --samples 30 -j 1
@@ -232,7 +233,7 @@ The offset sigma doubled. At the strobe both quads start in triode and the cross
 regenerates at once, so its own mismatch sees less gain from the quads than in the first cut,
 where the quads integrated on their drains before the pair turned on. Attempt 13 confirms that
 the pair sets the sigma, and shows that a larger pair gives away the common-mode shift. This
-stays open together with the ss_cold shift. cmshift (68 s), offset (73 s) and decision (123 s)
+stays open together with the ss_cold shift. cmshift (68 s), offset (73 s) and decision (113 s)
 still exceed their CPU budgets of 1 min, 1 min and 30 s.
 
 The benches now search from a 64 mV bracket about the tap difference, move it out by 64 mV
@@ -266,5 +267,7 @@ Series switches in the replica
    closed in evaluation and drop a few mV, so the replica leaves them out.
 
 Decision bench at ss_cold and 0.45 V
-   The same stop ('timestep too small' at 58 us, node en) still ends this run after the
-   replica change, so decision_time has no figure at 0.45 V. This stays open.
+   The same stop ('timestep too small' at 58 us, node en) still ended this run after the
+   replica change. A 5 ns transient step or 0.2 ns strobe edges each let it finish (3.78 and
+   3.82 ns), so the decision bench now uses 0.2 ns edges. The cause is not found, and the other
+   comparator benches may still meet it.
