@@ -29,19 +29,19 @@ XM17 AN BP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=5.1e-14 as=5.1e-14 pd=0.98u p
 XM18 AN BP VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u
 
 * plate sections, top plates on the lines
-* alpha 10.5 um square is 167 fF, 0.0423 of a 3.95 pF line; the 0.59 pF beside the cells
+* alpha 8.76 um square is 117 fF, 0.0423 of a 2.76 pF line; the 0.41 pF beside the cells
 * was measured on the lines before the strobe in the whole-circuit bench
-XC1 LP AP cap_cmim w=10.5u l=10.5u
-XC2 LN AN cap_cmim w=10.5u l=10.5u
-* beta 5.35 um square is 43.8 fF, 0.26 of alpha
-XC3 LP BP cap_cmim w=5.35u l=5.35u
-XC4 LN BN cap_cmim w=5.35u l=5.35u
+XC1 LP AP cap_cmim w=8.76u l=8.76u
+XC2 LN AN cap_cmim w=8.76u l=8.76u
+* beta 4.44 um square is 30.3 fF, 0.26 of alpha
+XC3 LP BP cap_cmim w=4.44u l=4.44u
+XC4 LN BN cap_cmim w=4.44u l=4.44u
 
 * bottom plates to substrate
 * Metal5 plate at about 30 aF/um2 with fringe, plus the driver's wire
-XC5 AP VSS cparasitic c=4.7f
-XC6 AN VSS cparasitic c=4.7f
-XC7 BP VSS cparasitic c=1.9f
-XC8 BN VSS cparasitic c=1.9f
+XC5 AP VSS cparasitic c=3.3f
+XC6 AN VSS cparasitic c=3.3f
+XC7 BP VSS cparasitic c=1.3f
+XC8 BN VSS cparasitic c=1.3f
 
 .ends cimcell
