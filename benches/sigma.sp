@@ -36,10 +36,6 @@ CNW nw 0 150f
 CQ3 q3 0 5f
 CQB3 qb3 0 5f
 
-* give the operating point a start for each latch's outputs, which float in reset
-.nodeset v(xl3.oa)={vdd/2} v(xl3.ob)={vdd/2} v(xl3.psa)={0.7*vdd} v(xl3.psb)={0.7*vdd}
-+ v(xl3.nsa)={0.35*vdd} v(xl3.nsb)={0.35*vdd}
-
 .control
 set num_threads=1
 save q3 qb3 vdd nw t3 t4 inp inn
@@ -57,8 +53,6 @@ setplot const
 let vcm0 = op1.vcm_in
 
 * bisect the threshold from a 192 mV bracket in nine conversions of one transient
-* The first strobe is left unread, because the operating point leaves the latch outputs,
-* which float in reset, at arbitrary levels.
 let lo = op1.ref_tap3 - 0.096
 let hi = op1.ref_tap3 + 0.096
 let n = 0
@@ -76,11 +70,11 @@ while n < 9
   let vneg = vcm0 - vd / 2
   alter vp dc = vpos
   alter vn dc = vneg
-  let tread = n * 1e-6 + 1.5e-6
+  let tread = n * 1e-6 + 500e-9
   set tr = "$&tread"
   stop when time = $tr
   if n = 0
-    tran 10n 11u
+    tran 10n 10u
   else
     resume
   end

@@ -17,35 +17,17 @@ XMP2 PA RN PT NW sg13_lv_pmos w=2.1u l=2u ng=2 as=0.714p ad=0.399p ps=5.56u pd=2
 XMP3 PB INN PT NW sg13_lv_pmos w=2.1u l=2u ng=2 as=0.714p ad=0.399p ps=5.56u pd=2.86u
 XMP4 PB RP PT NW sg13_lv_pmos w=2.1u l=2u ng=2 as=0.714p ad=0.399p ps=5.56u pd=2.86u
 
-* NMOS quad, 2.8 um long: the lower threshold and flatter transfer of the long device balance
-* the PMOS quad's curvature, so the outer thresholds hold over 0.45 to 0.75 V of common mode
-XMN1 NA INP NT VSS sg13_lv_nmos w=0.48u l=2.8u ng=2 as=0.163p ad=0.091p ps=2.32u pd=1.24u
-XMN2 NA RN NT VSS sg13_lv_nmos w=0.48u l=2.8u ng=2 as=0.163p ad=0.091p ps=2.32u pd=1.24u
-XMN3 NB INN NT VSS sg13_lv_nmos w=0.48u l=2.8u ng=2 as=0.163p ad=0.091p ps=2.32u pd=1.24u
-XMN4 NB RP NT VSS sg13_lv_nmos w=0.48u l=2.8u ng=2 as=0.163p ad=0.091p ps=2.32u pd=1.24u
+* NMOS quad
+XMN1 NA INP NT VSS sg13_lv_nmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
+XMN2 NA RN NT VSS sg13_lv_nmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
+XMN3 NB INN NT VSS sg13_lv_nmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
+XMN4 NB RP NT VSS sg13_lv_nmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
 
 * cross-coupled pairs; the PMOS pair shares the well so the loop also trims it
-XMP5 OA OB PSA NW sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-XMP6 OB OA PSB NW sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-XMN5 OA OB NSA VSS sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XMN6 OB OA NSB VSS sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-
-* series switches open the quads from the cross-coupled pair in reset. The quad nodes then
-* stay at the rails with their channels formed, and only the pair's source nodes share
-* charge with the shorted outputs, so the parking level does not follow the input common
-* mode. At the strobe both quads start in triode and drive the pair at once.
-XMWPA PA STBB PSA VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMWPB PB STBB PSB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMWNA NA STBD NSA VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-XMWNB NB STBD NSB VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-
-* quad nodes held at the rails in reset, so nothing in the core floats while the switches
-* are open. Each lets go no later than its side's series switch closes (the PMOS on STB
-* itself), because a hold still on at the strobe favours its quad.
-XMRPA PA STB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRPB PB STB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRNA NA STBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRNB NB STBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP5 OA OB PA NW sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+XMP6 OB OA PB NW sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+XMN5 OA OB NA VSS sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XMN6 OB OA NB VSS sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 
 * shorting switch parks both outputs near mid supply in reset
 XMSN OA STBB OB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -11,17 +11,11 @@ XMNT NT EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 
 * input fingers at the mid supply, one for each four of a latch half
 XMPI PA VMID PT NW sg13_lv_pmos w=1.05u l=2u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
-XMNI NA VMID NT VSS sg13_lv_nmos w=0.24u l=2.8u ng=1 as=0.082p ad=0.082p ps=1.16u pd=1.16u
+XMNI NA VMID NT VSS sg13_lv_nmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-* Cross-coupled fingers, diode-connected in the half circuit. The latch's series switches,
-* closed in evaluation, are left out: an always-on copy here made the comparator benches stop
-* with 'timestep too small' at a strobe edge after some thirty conversions.
+* cross-coupled fingers, diode-connected in the half circuit
 XMPC X X PA NW sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMNC X X NA VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* quad holds, off while enabled as in the latch's evaluation
-XMRP PA EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRN NA ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * park X low when disabled
 XMOFF X ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
