@@ -45,7 +45,9 @@ RT4 tsrc t4 30k
 RT5 tsrc t5 30k
 RT6 tsrc t6 30k
 RT7 tsrc t7 30k
-XCORE lp ln t0 t1 t2 t3 t4 t5 t6 t7 tsrc 0 0 vddc x q0 q1 q2 q3 q4 q5 q6 vddc 0 core
+* own supply, so that the cell power is the column's alone
+VCORE vddk 0 {vdd}
+XCORE lp ln t0 t1 t2 t3 t4 t5 t6 t7 tsrc 0 0 vddk x q0 q1 q2 q3 q4 q5 q6 vddk 0 core
 
 .option method=gear reltol=1e-4
 .save v(lp) v(ln) v(vddc) i(vcol)
