@@ -72,9 +72,8 @@ outputs sit within a fifth of the supply of a rail.
 Runs
 ----
 
-Every figure below is schematic. The runs used the latch group's design/latch.sp,
-design/replica.sp and design/core.sp as committed on their branch at f2c6a2b, copied into the
-worktree and not part of this group's commits. Each comes from the project root with
+Every figure below is schematic, with the first cut of the latch, replica and core. Each comes
+from the project root with
 
     signoff sim signoff/nikread.toml BENCH --corner CORNER --samples 0
 
@@ -145,31 +144,3 @@ bench gives 0.333, 0.013, 0.345, 0.014 and 0.345 V of forward bias at tt, ss_col
 fs_cold and sf_hot, each outside the forward-bias row. ``signoff run signoff/nikread.toml
 --only faults`` passed it in a scratch copy of the project that held stand-in cimcell and seq
 files.
-
-Design notes
-------------
-
-Cascoded input pair
-  The first cut had no cascodes and gave a first-stage gain of 30. The long lv NMOS has an
-  Early voltage near 1 V at 0.15 uA (gds 0.14 uS at L = 2 um), while the PMOS load's is over
-  20 V. Cascodes on the pair, biased from the bias string, raised the OTA gain to about 300
-  and the loop gain at tt from 21 dB to 39 dB with a development replica estimate.
-
-Phase margin and the NW load
-  With 4 pF on NW and a 150 kohm nulling resistor the margin was 56 degrees with a 1 pF load
-  estimate. The second pole sits at (gm6 + 1 / Rout) / C_NW, so NW now carries 2 pF and the
-  nulling resistor is 650 kohm, which puts the zero in the left half-plane.
-
-Breaking the loop with an inductor
-  An LC break (1 GH in series, 1 F injection) gave 79 degrees where Tian's method gave 72 with
-  the same circuit, because the inductor hides the core's well load from the OTA's output.
-  The bench uses injection only.
-
-Tap switch charge and leakage
-  The first precharge switches (4/0.13 um NMOS) put a 1 to 3 mV step on the taps as PRE fell,
-  and with the precharge string floating after the pulse a leaking top switch at sf_hot lifted
-  the string and pushed current into the taps. Taps then took 10.8 us at sf_hot. The switches
-  are now 1/0.13 um transmission gates whose two halves cancel, PRE falls slowly, the
-  precharge string stays on VSS, and the pulse is 4 us so that it covers the first microseconds
-  of NW's start-up, during which the taps drifted by about 1 mV after the old 2 us pulse. The
-  worst corner is now 8.8 us (sf_hot).

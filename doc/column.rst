@@ -15,12 +15,12 @@ charge.
 ================  ======================  ============
 section           cap_cmim                capacitance
 ================  ======================  ============
-alpha             6.85 x 6.85 um          71.5 fF
-beta              3.47 x 3.47 um          18.6 fF
+alpha             8.76 x 8.76 um          117 fF
+beta              4.44 x 4.44 um          30.3 fF
 ================  ======================  ============
 
 The model's cap_cmim has no bottom-plate parasitic, so each bottom plate carries a cparasitic
-estimate (2.0 fF on alpha, 0.8 fF on beta) for the Metal5 plate and its driver wire. It costs
+estimate (3.3 fF on alpha, 1.3 fF on beta) for the Metal5 plate and its driver wire. It costs
 driver power only, because the top plates face the lines.
 
 Column and line budget
@@ -33,25 +33,27 @@ at +1, LP reaches 1.26 V at 1.2 V (5 % above VDD), and the PMOS of the off switc
 60 mV of source-gate voltage and a 60 mV forward junction, both negligible over one conversion.
 
 The unit of sum is 1.26 alpha VDD / Ctot, so alpha is sized from the load on each line that the
-cells do not make.
+cells do not make. The first sizing assumed 30 fF for each latch input, which gave a 250 fF line
+load. In the whole circuit the lines carry 0.41 pF beside the cells just before the strobe
+(unit of sum 58.5 mV with alpha at 71.5 fF, column bench at tt, schematic), because the latch
+inputs load each line with about 40 fF and more while the tails switch. alpha was scaled for
+that load.
 
 =============================================  =========
 line load                                      fF
 =============================================  =========
-latch inputs, 7 x 30 fF (assumed, see below)   210
-wiring, about 300 um at 0.12 fF/um             36
-LP to LN coupling                              3
-refresh switch junctions                       about 1
-C_line                                         250
-cells, 16 x (71.5 + 18.6)                      1442
-Ctot                                           1692
+beside the cells, measured (see above)         406
+cells, 16 x (117 + 30.3)                       2357
+Ctot                                           2763
 =============================================  =========
 
-As built, alpha / Ctot = 0.0423 and beta / alpha = 0.260, so the cells are 85 % of Ctot and
-Ctot is above the 1 pF floor. The latch input capacitance is an assumption of 30 fF a latch
-input, because no latch netlist was available when the cells were sized. Once the latch's
-input capacitance is measured, alpha scales with C_line (alpha = 0.0423 C_line / 0.147), and
-beta stays at 0.26 alpha.
+As built, alpha / Ctot = 0.0423 and beta / alpha = 0.26, so the cells are 85 % of Ctot and Ctot
+is well above the 1 pF floor. The column bench at tt then gives 63.7 mV a unit at 0.6 V of
+common mode and 66.7 mV at 0.73 V, and the lines move from 0.450 V (no active cell) to
+0.767 V (16 active cells). The larger plates cost power: one cell draws 0.18 uW at full
+activity (colgain bench, tt, schematic) against its 0.12 uW share of the budget. The colgain
+tables below were made with the first sizing (alpha 71.5 fF) and a 30 fF capacitor for each
+latch input, before the bench was loaded by the core.
 
 Sequencer
 ---------
@@ -104,7 +106,7 @@ Results
 -------
 
 Every figure below is from the schematic (no layout), one run with no mismatch samples, made by
-``signoff sim signoff/nikread.toml BENCH --corner CORNER --samples 0`` from the worktree root.
+``signoff sim signoff/nikread.toml BENCH --corner CORNER --samples 0`` from the project root.
 
 .. table:: Sequencer (benches/seq.sp)
 
@@ -147,31 +149,3 @@ The sequencer's power is held to 0.8 uW and the cell's to 0.12 uW at the typical
 where the budget is set. At 1.26 V both exceed their typical budgets (sequencer 1.04 uW at
 ff_hot and 0.89 uW at sf_hot, cell 0.125 uW at sf_hot), because switched power goes with the
 square of the supply.
-
-Design notes
-------------
-
-Title line of an included parent
-   The column's title line was read as an element when a bench included design/cimcol.sp,
-   because ngspice takes no title from an included file, and "Sixteen-cell ..." became a switch
-   with no model. The parent's title line is a comment line.
-
-Supply inside the control block
-   ``{vdd}`` is not substituted inside .control, so the sequencer power read as an invalid
-   expression. The benches take the supply from the supply node (``v(vdds)``, ``v(vddc)``).
-
-Latch load that followed the MIM corner
-   The first colgain deck modelled the latch inputs with cparasitic, which scales with the
-   capacitor corner like cap_cmim, so the unit of sum showed no process spread (-0.25 % to
-   -0.30 % at every corner). Gate capacitance does not follow the MIM corner, so the estimate is
-   now a plain bench capacitor, and the spread is -1.6 % to +0.8 %.
-
-Plate step in microvolts
-   signoff flagged plate_step_mv (about 0.003 mV in a clean run) as a figure that seems to lack
-   its unit's prefix. The value is right, so the bench lists it in as_printed.
-
-Cell power depends on the pattern
-   The first estimate, (alpha + beta) VDD squared at 1 MHz, gave 0.13 uW a cell, and the
-   (16, 0) conversion measured only 0.062 uW because the line rises under the lifted plates.
-   The (8, 8) conversion, whose lines move less, measures 0.113 uW at tt, so the cell figure is
-   the worse of the two.

@@ -1,0 +1,176 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are
+schematic unless an entry says otherwise. Where a cause was not found, the entry says so.
+
+Compute column and sequencer
+----------------------------
+
+Title line of an included parent
+   The column's title line was read as an element when a bench included design/cimcol.sp,
+   because ngspice takes no title from an included file, and "Sixteen-cell ..." became a switch
+   with no model. The parent's title line is a comment line.
+
+Supply inside the control block
+   ``{vdd}`` is not substituted inside .control, so the sequencer power read as an invalid
+   expression. The benches take the supply from the supply node (``v(vdds)``, ``v(vddc)``).
+
+Latch load that followed the MIM corner
+   The first colgain deck modelled the latch inputs with cparasitic, which scales with the
+   capacitor corner like cap_cmim, so the unit of sum showed no process spread (-0.25 % to
+   -0.30 % at every corner). Gate capacitance does not follow the MIM corner, so the estimate is
+   now a plain bench capacitor, and the spread is -1.6 % to +0.8 %.
+
+Plate step in microvolts
+   signoff flagged plate_step_mv (about 0.003 mV in a clean run) as a figure that seems to lack
+   its unit's prefix. The value is right, so the bench lists it in as_printed.
+
+Cell power depends on the pattern
+   The first estimate, (alpha + beta) VDD squared at 1 MHz, gave 0.13 uW a cell, and the
+   (16, 0) conversion measured only 0.062 uW because the line rises under the lifted plates.
+   The (8, 8) conversion, whose lines move less, measures 0.113 uW at tt, so the cell figure is
+   the worse of the two.
+
+Comparator, first cut
+---------------------
+
+SR stage read the parked outputs through gate-driven stacks
+   Both stacks conducted at the strobe because the outputs park near 1 V, so the keeper flipped
+   before the latch resolved. Sense devices with their source on the opposite output stayed off
+   at the park level, but the stack on the side already low then pulled its output down and left
+   a memory of the last decision, and the keeper held the other output at 0.3 V against the weak
+   latch. The fix is a pair of sense inverters powered only while STB is high.
+
+Outputs park near 1 V, not mid-supply
+   When the tails open, the PMOS side's internal nodes (five times wider than the NMOS side) share
+   their charge with the shorted outputs, which settle at 0.88 V and drift to 1.0 V during reset.
+   Halving the PMOS tail width only moved this by 0.05 V. The decision then starts with the NMOS
+   pair on and the PMOS pair nearly off, which weights the NMOS quad and adds to the common-mode
+   shift. This stays open.
+
+Threshold bench with one transient per strobe
+   Rerunning the operating point and a 1 us transient for every strobe took about 40 s a strobe.
+   The benches now run one transient and pause in each reset phase (stop, alter, resume).
+
+Decision bench search bracket
+   The first decision bench searched each latch's threshold in a fixed 256 mV bracket about its
+   tap difference. At ss_cold and 0.45 V latch 0's threshold lay outside it, so its overdrive
+   did not change Q and the run printed no figure. The bench now moves the bracket out by
+   128 mV until its ends disagree, then bisects to 2 mV, and gives 4.44 ns there
+   (``signoff sim signoff/nikread.toml decision --corner ss_cold --samples 0 --at vcm=0.45``,
+   schematic, first-cut latch).
+
+Comparator, second cut
+----------------------
+
+These entries belong to the second cut described in the comparator document, which is not in
+the released core.
+
+First strobe after the operating point
+   With the series switches open at the operating point, the outputs start at an arbitrary
+   level and the first strobe gave a wrong decision, which broke the cmshift record (two
+   changes of decision). The benches leave the first strobe unread.
+
+Operating point with floating outputs
+   The decision bench at ss_cold and 0.45 V failed its operating point (gmin and source
+   stepping both failed). A ``.nodeset`` of every latch's outputs and cross-coupled source
+   nodes fixed it.
+
+Series switches in the replica
+   An always-on copy of the series switches in the replica made the offset and cmshift benches
+   stop with 'timestep too small' (reported at node en) at a strobe edge after 30 to 50
+   conversions, at tt, ss_cold and ff_hot. Slower strobe edges, an RC on EN, rshunt, minbreak,
+   trap integration, maxord, trtol and chgtol either did not help or helped only one run.
+   Without the switches in the replica every cmshift and offset run above completed. They are
+   closed in evaluation and drop a few mV, so the replica leaves them out.
+
+Decision bench at ss_cold and 0.45 V
+   The same stop ('timestep too small' at 58 us, node en) still ended this run after the
+   replica change. A 5 ns transient step or 0.2 ns strobe edges each let it finish (3.78 and
+   3.82 ns), so the decision bench now uses 0.2 ns edges. The cause is not found, and the other
+   comparator benches may still meet it.
+
+Ladder and body-control loop
+----------------------------
+
+Cascoded input pair
+  The first cut had no cascodes and gave a first-stage gain of 30. The long lv NMOS has an
+  Early voltage near 1 V at 0.15 uA (gds 0.14 uS at L = 2 um), while the PMOS load's is over
+  20 V. Cascodes on the pair, biased from the bias string, raised the OTA gain to about 300
+  and the loop gain at tt from 21 dB to 39 dB with a development replica estimate.
+
+Phase margin and the NW load
+  With 4 pF on NW and a 150 kohm nulling resistor the margin was 56 degrees with a 1 pF load
+  estimate. The second pole sits at (gm6 + 1 / Rout) / C_NW, so NW now carries 2 pF and the
+  nulling resistor is 650 kohm, which puts the zero in the left half-plane.
+
+Breaking the loop with an inductor
+  An LC break (1 GH in series, 1 F injection) gave 79 degrees where Tian's method gave 72 with
+  the same circuit, because the inductor hides the core's well load from the OTA's output.
+  The bench uses injection only.
+
+Tap switch charge and leakage
+  The first precharge switches (4/0.13 um NMOS) put a 1 to 3 mV step on the taps as PRE fell,
+  and with the precharge string floating after the pulse a leaking top switch at sf_hot lifted
+  the string and pushed current into the taps. Taps then took 10.8 us at sf_hot. The switches
+  are now 1/0.13 um transmission gates whose two halves cancel, PRE falls slowly, the
+  precharge string stays on VSS, and the pulse is 4 us so that it covers the first microseconds
+  of NW's start-up, during which the taps drifted by about 1 mV after the old 2 us pulse. The
+  worst corner is now 8.8 us (sf_hot).
+
+Whole circuit
+-------------
+
+Time step limited by TSTEP
+   The first column run (``tran 0.5n 44.8u``) took every step at 0.5 ns, because ngspice uses
+   TSTEP as the largest step when no TMAX is given, and was stopped after ten minutes. The bench
+   now gives TMAX (``tran 1n 37u 0 10n``).
+
+Encoder bridges halve the time step
+   With XSPICE devices present (the encoder's d_cosim and its bridges) ngspice cuts TRTOL from 7
+   to 1, which doubled the time points. The bench sets ``xtrtol=7``.
+
+Timestep too small at clock edges
+   With reltol 1e-3 (gear or trapezoidal) and 1 ns clock edges the run stopped with 'timestep
+   too small' at clock edges, at 1 to 24 us and at different edges for each setting, with the
+   encoder bridges and without them. The cause was not isolated. signoff's gear with reltol 1e-4,
+   a 10 ns largest step and 0.3 ns clock edges through 200 ohm ran the whole 37 us at tt, so the
+   bench uses those settings. A run then takes about 6 minutes of CPU.
+
+Column gain 9 % low
+   The cells were first sized for an assumed 30 fF a latch input. In the whole circuit the
+   lines carried 0.41 pF beside the cells before the strobe, the unit of sum came out at
+   58.5 mV, and (2, 6) read -3 with 8 mV of margin. alpha was raised from 71.5 to 117 fF (beta
+   from 18.6 to 30.3 fF), which gives 63.7 to 66.7 mV a unit from 0.6 to 0.75 V of common mode
+   and every code exact at tt. The cell then draws 0.18 uW at full activity, over its
+   0.12 uW share of the power budget, while the whole read-out draws 8.1 uW.
+
+Column-law bench loaded by a capacitor
+   The column-law bench first loaded each line with seven assumed 30 fF capacitors and could not
+   see the error above. It now loads the lines with the core itself, in reset.
+
+Run times
+---------
+
+CPU time of one run of each bench at one thread, schematic, measured on this project's
+machine (8 cores). The column bench dominates CI, because the whole_corners row runs it 25 times
+with mismatch and once more at tt.
+
+==============  ===================  ==============================================
+bench           CPU a run            runs in one ``signoff run``
+==============  ===================  ==============================================
+column          about 5.7 min        26
+offset          137 s                5
+cmshift         103 s                5
+decision        128 s                10
+sigma           3.6 s                150
+loop            2.3 to 5.1 s         5, and 5 more under the planted OTA fault
+loopstart       17 to 20 s           5
+well            16 to 23 s           5
+seq             28 to 37 s           5
+colgain         38 to 43 s           5
+replica_sweep   under 2 s            not run by a row
+logic_tb        about 1 s            1, and 1 more under the planted encoder fault
+logic_flow      about 75 s           1
+==============  ===================  ==============================================
