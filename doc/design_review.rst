@@ -40,23 +40,23 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - Blocks function.
      - The encoder inverts the top bit of the ones count, and its majority correction assumes a
        one below Q0 and a zero above Q6.
-     - Encoder not built yet (pending). Until then the column bench counts ones and subtracts
-       four.
+     - logic_tb bench over all 128 input words with the counts 0, 4 and 7 named; the column
+       bench reads the encoder's code through d_cosim.
    * - R4
      - An SR stage made of static gates reads the parked mid-level outputs for three quarters of
        every conversion, at 0.3 to 5 uA a gate.
      - Fails power.
      - Set and reset go through NMOS stacks in series with an STB device, with a keeper, so no
        gate with a static path reads the parked outputs.
-     - Latch in reset at tt: SR supply current from a transient (latch notes); column bench
-       power.
+     - Latch in reset: SR supply current from a transient (0.28 nA at tt, 10.9 nA at ff_hot,
+       comparator document); column bench power.
    * - R5
      - With every row at its limit the outer-tap error reaches 101 mV against the 96 mV that
        keeps a code within 1 LSB.
      - Fails the corner row.
      - Design targets tighter than the rows (systematic 15 mV, common-mode shift 15 mV, sigma
        7 mV).
-     - Error budget of the threshold model (pending); whole_corners.
+     - Error budget of the threshold model (not built yet, pending); whole_corners.
    * - R6
      - Kickback from six early latches puts about 12 mV on each 675 fF line, in opposite
        directions, against a 32 mV margin.

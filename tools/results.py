@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """README results table"""
 
-# Copies signoff's results table (build/signoff/nikread/spec/table.md, left by `signoff run`)
-# into README.md between the results markers, with the run that made it.
+# Copies signoff's results table (build/signoff/nikread/spec/table.md, left by `signoff run`,
+# or the table given as the first argument) into README.md between the results markers, with
+# the commit of the run that made it (HEAD, or the second argument).
 
 import subprocess
 import sys
@@ -15,17 +16,22 @@ START = "<!-- results start: made by tools/results.py, do not edit by hand -->"
 END = "<!-- results end -->"
 
 
-def main():
-    if not TABLE.exists():
-        print(f"results: {TABLE} is missing; run `signoff run signoff/nikread.toml` first",
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    table_path = Path(argv[0]) if argv else TABLE
+    if not table_path.exists():
+        print(f"results: {table_path} is missing; run `signoff run signoff/nikread.toml` first",
               file=sys.stderr)
         return 1
-    table = TABLE.read_text().strip()
+    table = table_path.read_text().strip()
     if not table.startswith("| Row |"):
-        print(f"results: {TABLE} does not start with signoff's table header", file=sys.stderr)
+        print(f"results: {table_path} does not start with signoff's table header", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    if len(argv) > 1:
+        commit = argv[1]
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
 
     text = README.read_text()
     if START not in text or END not in text:
@@ -37,7 +43,7 @@ def main():
              f"Made by `signoff run signoff/nikread.toml` on commit {commit}. The Status column says "
              f"which netlist each figure comes from.\n\n{table}\n{END}")
     README.write_text(head + block + tail)
-    print(f"results: README.md table updated from {TABLE.relative_to(ROOT)}")
+    print(f"results: README.md table updated from {table_path}")
     return 0
 
 
