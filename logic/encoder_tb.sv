@@ -32,6 +32,14 @@ module encoder_tb;
         return 3'(ones - 4);
     endfunction
 
+    // present one word with cap high for a clock period
+    task automatic load(input logic [6:0] word);
+        q = word;
+        cap = 1'b1;
+        @(negedge clk);
+        cap = 1'b0;
+    endtask
+
     task automatic check(input logic [2:0] expected, input string what);
         checked++;
         if ($isunknown(d)) begin
@@ -55,31 +63,20 @@ module encoder_tb;
         // every input word
         for (int word = 0; word < 128; word++) begin
             @(negedge clk);
-            q = word[6:0];
-            cap = 1'b1;
-            @(negedge clk);
-            cap = 1'b0;
+            load(word[6:0]);
             check(reference(word[6:0]), $sformatf("q=%b", word[6:0]));
         end
 
         // named counts: no ones, four and seven
         @(negedge clk);
-        q = 7'b1111111;
-        cap = 1'b1;
-        @(negedge clk);
-        cap = 1'b0;
+        load(7'b1111111);
         check(3'b011, "seven ones give +3");
         q = 7'b0000000;
         @(negedge clk);
         check(3'b011, "held while cap is low");
-        cap = 1'b1;
-        @(negedge clk);
-        cap = 1'b0;
+        load(7'b0000000);
         check(3'b100, "no ones give -4");
-        q = 7'b0001111;
-        cap = 1'b1;
-        @(negedge clk);
-        cap = 1'b0;
+        load(7'b0001111);
         check(3'b000, "four ones give 0");
 
         // reset in operation

@@ -112,7 +112,7 @@ the pending list with its reason. The main open items are these:
   limit with the released latch. doc/comparator.rst records the attempts.
 - Some whole-circuit and comparator runs stop with 'timestep too small' at clock or strobe
   edges. The cause is not found (doc/design_notes.rst).
-- The threshold model, the error budget, the drawn core and the datasheet are not built.
+- The threshold model, the error budget and the drawn core are not built.
 
 ## Tools
 
@@ -129,6 +129,7 @@ list, signoff/pending, which CI prints.
 
 | document | content |
 |---|---|
+| doc/datasheet.rst | operating conditions and characteristics |
 | doc/design_review.rst | the plan's review: failing cases, fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met, with cause and fix |
 | doc/column.rst | compute cell, column law, line budget and sequencer |
