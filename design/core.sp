@@ -1,4 +1,6 @@
 * nikread comparator core
+.include design/latch.sp
+.include design/replica.sp
 .subckt core INP INN T0 T1 T2 T3 T4 T5 T6 T7 VMID STB EN NW X Q0 Q1 Q2 Q3 Q4 Q5 Q6 VDD VSS
 
 * seven latches, latch j compares against T_j and T_(7-j)
