@@ -38,5 +38,22 @@ def test_every_code_and_named_cases_present():
     table = rows()
     assert {int(row["code"]) for row in table} == set(range(-4, 4))
     names = {row["name"] for row in table}
-    assert {"p9m6", "p6m9", "p6m10", "p10m6", "p2m6", "p0m0"} <= names
-    assert {int(row["active"]) for row in table} == {0, 8, 9, 15, 16}
+    assert {"p9m6", "p6m9", "p6m10", "p10m6", "p2m6", "p0m0", "p8m8"} <= names
+
+
+def test_every_code_at_its_lowest_density():
+    table = rows()
+    lowest = {}
+    for row in table:
+        code, active = int(row["code"]), int(row["active"])
+        lowest[code] = min(active, lowest.get(code, 16))
+    assert lowest == {-4: 4, -3: 3, -2: 2, -1: 1, 0: 0, 1: 1, 2: 2, 3: 3}
+
+
+def test_active_cells_spread_along_the_column():
+    for row in rows():
+        activation = int(row["activation"], 16)
+        active = int(row["active"])
+        if 0 < active < 16:
+            # never only the lowest cells
+            assert activation != (1 << active) - 1, row["name"]

@@ -2,42 +2,42 @@
 """Column test patterns"""
 
 # Writes tests/cases/patterns.csv. Each pattern is named by (p, m), the cells at +1 and -1.
-# The sum p - m has the parity of the active count, so the active counts 0, 8, 9, 15 and 16
-# together reach every code, the clipped ends and both ends of the common-mode range.
+# The sum p - m has the parity of the active count, and a sum s needs at least |s| active
+# cells. The table holds every code at the lowest density where it occurs, a few middle
+# densities, and the high-density cases that reach the outer thresholds near 0.73 V.
 
 import csv
 import sys
 
 CELLS = 16
 PAIRS = [
-    (0, 0),
-    (2, 6), (3, 5), (4, 4), (5, 3), (6, 2),
-    (1, 8), (3, 6), (4, 5), (5, 4), (6, 3), (8, 1),
-    (4, 11), (6, 9), (7, 8), (8, 7), (9, 6), (11, 4),
-    (6, 10), (7, 9), (8, 8), (9, 7), (10, 6), (16, 0),
+    # every code at its lowest density, 0 to 4 active cells
+    (0, 0), (1, 0), (0, 1), (2, 0), (0, 2), (3, 0), (0, 3), (0, 4), (4, 0),
+    # middle densities
+    (3, 1), (1, 3), (4, 1), (1, 4), (3, 3), (4, 3), (3, 4), (2, 6), (6, 5),
+    # outer codes at 15 and 16 active cells, and the full column
+    (9, 6), (6, 9), (6, 10), (10, 6), (8, 8), (16, 0),
 ]
 
 
 def words(p, m):
     """Activation and weight words: bit i is cell i."""
-    # interleave +1 and -1 cells along the column so neither sits at one end
-    order = []
-    plus, minus = p, m
-    while plus or minus:
-        if plus >= minus and plus:
-            order.append("+")
-            plus -= 1
-        else:
-            order.append("-")
-            minus -= 1
+    # spread the active cells evenly along the column
+    active = p + m
+    cells = [(2 * k + 1) * CELLS // (2 * active) for k in range(active)]
+
+    # interleave +1 and -1 cells so that neither kind gathers at one end
+    kinds = ["+" if (k + 1) * p // active > k * p // active else "-" for k in range(active)]
+
     activation = weight = 0
-    for cell, kind in enumerate(order):
+    for cell, kind in zip(cells, kinds):
         activation |= 1 << cell
         if kind == "+":
             weight |= 1 << cell
+
     # inactive cells carry alternating weights, which must not matter
-    for cell in range(len(order), CELLS):
-        if cell % 2:
+    for cell in range(CELLS):
+        if not activation >> cell & 1 and cell % 2:
             weight |= 1 << cell
     return activation, weight
 
