@@ -23,7 +23,8 @@ signoff: $(ENCODER)
 
 # whole circuit at typical, printing the 24 codes
 run: $(ENCODER)
-	signoff sim signoff/nikread.toml column --corner tt --samples 0
+	signoff sim signoff/nikread.toml column --corner tt --samples 0 --out build/run
+	@grep '^column: ' build/run/spec/column/tt/post.log
 
 # encoder for the whole-circuit deck
 $(ENCODER): logic/encoder.sv

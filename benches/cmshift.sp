@@ -49,10 +49,15 @@ echo $ref0 > reference0.txt
 echo $ref6 > reference6.txt
 setplot const
 
-* Bisect each outer threshold at each common mode from a 256 mV bracket. One transient
-* runs all conversions: it pauses in each reset phase, reads the SR outputs and sets the
-* next input, which settles through the line's RC well before the next strobe.
-let conv = 0
+* Find each outer threshold at each common mode from a 256 mV bracket about the tap
+* difference, moving the bracket out by 256 mV while both ends give one decision, then bisect
+* it eight times. One transient runs all conversions: it pauses in each reset phase, reads the
+* SR outputs and sets the next input, which settles through the line's RC well before the
+* next strobe. The first strobe is left unread, because the operating point leaves the
+* latch outputs, which float in reset, at arbitrary levels. A transient that ends before its pause is written to stopped.txt and a bracket
+* that never brackets to missed.txt, so the post tells a simulator stop from a search miss.
+let conv = 1
+let stopped = 0
 foreach tap 0 6
   foreach cm 0.45 0.6 0.75
     if $tap = 0
@@ -63,7 +68,11 @@ foreach tap 0 6
       let hi = $ref6 + 0.128
     end
     let n = 0
+    let moves = 0
     while n < 10
+      if stopped > 0
+        break
+      end
       if n = 0
         let vd = lo
       end
@@ -80,16 +89,42 @@ foreach tap 0 6
       let tread = conv * 1e-6 + 500e-9
       set tr = "$&tread"
       stop when time = $tr
-      if conv = 0
-        tran 10n 60u
+      if conv = 1
+        tran 10n 120u
       else
         resume
       end
       let last = length(time) - 1
+      let tnow = time[last]
+      if tnow < tread - 1e-9
+        echo cmshift: transient stopped at $&tnow s before the strobe read at $tr s
+        echo $&tnow $tr > stopped.txt
+        let stopped = 1
+        break
+      end
       let qd = v(q{$tap})[last] - v(xc.qb{$tap})[last]
       set qval = "$&qd"
       set vdval = "$&vd"
       echo $vdval $qval >> record{$tap}_{$cm}.txt
+      let step = 1
+
+      * move the bracket out while its ends agree
+      if n = 0
+        if qd > 0
+          let hi = lo
+          let lo = lo - 0.256
+          let moves = moves + 1
+          let step = 0
+        end
+      end
+      if n = 1
+        if qd < 0
+          let lo = hi
+          let hi = hi + 0.256
+          let moves = moves + 1
+          let step = 0
+        end
+      end
       if n > 1
         if qd > 0
           let hi = vd
@@ -97,9 +132,14 @@ foreach tap 0 6
           let lo = vd
         end
       end
+      if moves > 2
+        echo cmshift: tap $tap at $cm V, threshold not found within 896 mV of its tap difference
+        echo $tap $cm >> missed.txt
+        let n = 10
+      end
       delete all
       let conv = conv + 1
-      let n = n + 1
+      let n = n + step
     end
   end
 end

@@ -39,12 +39,16 @@ let t_worst = 0
 * which float in reset, at arbitrary levels.
 let conv = 0
 let found = 0
+let stopped = 0
 foreach tap 0 1 2 3 4 5 6
   let lo = op1.ref_tap{$tap} - 0.032
   let hi = op1.ref_tap{$tap} + 0.032
   let moves = 0
   let stage = 0
   while stage < 6
+    if stopped > 0
+      break
+    end
     if stage = 0
       let vd = lo
     end
@@ -78,6 +82,12 @@ foreach tap 0 1 2 3 4 5 6
       resume
     end
     let last = length(time) - 1
+    let tnow = time[last]
+    if tnow < tread - 1e-9
+      echo decision: transient stopped at $&tnow s before the strobe read at $tr s
+      let stopped = 1
+      break
+    end
     let qd = v(q{$tap})[last] - v(xc.qb{$tap})[last]
     let conv = conv + 1
     let goal = stage + 1
@@ -159,9 +169,13 @@ end
 echo conversions = $&conv
 * print the figure only when every latch was timed both ways
 let t_worst_ns = t_worst * 1e9
-if found = 14
-  echo t_decide_ns = $&t_worst_ns
+if stopped > 0
+  echo decision: the transient stopped (simulator stop), no figure
 else
-  echo decision: only $&found of 14 edges timed, no figure
+  if found = 14
+    echo t_decide_ns = $&t_worst_ns
+  else
+    echo decision: only $&found of 14 edges timed (search miss), no figure
+  end
 end
 .endc

@@ -59,14 +59,24 @@ end
 setplot const
 let vcm0 = op1.vcm_in
 
-* Bisect each threshold from a 256 mV bracket about its tap difference, in one transient
-* that pauses in each reset phase to read the SR outputs and set the next input.
-let conv = 0
+* Find each threshold from a 256 mV bracket about its tap difference, moving the bracket out
+* by 256 mV while both ends give one decision, then bisect it eight times, in one transient
+* that pauses in each reset phase to read the SR outputs and set the next input. The
+* first strobe is left unread, because the operating point leaves the latch outputs, which
+* float in reset, at arbitrary levels. A transient
+* that ends before its pause is written to stopped.txt and a bracket that never brackets to
+* missed.txt, so the post tells a simulator stop from a search miss.
+let conv = 1
+let stopped = 0
 foreach tap 0 1 2 3 4 5 6
   let lo = op1.ref_tap{$tap} - 0.128
   let hi = op1.ref_tap{$tap} + 0.128
   let n = 0
+  let moves = 0
   while n < 10
+    if stopped > 0
+      break
+    end
     if n = 0
       let vd = lo
     end
@@ -83,16 +93,42 @@ foreach tap 0 1 2 3 4 5 6
     let tread = conv * 1e-6 + 500e-9
     set tr = "$&tread"
     stop when time = $tr
-    if conv = 0
-      tran 5n 80u
+    if conv = 1
+      tran 5n 120u
     else
       resume
     end
     let last = length(time) - 1
+    let tnow = time[last]
+    if tnow < tread - 1e-9
+      echo offset: transient stopped at $&tnow s before the strobe read at $tr s
+      echo $&tnow $tr > stopped.txt
+      let stopped = 1
+      break
+    end
     let qd = v(q{$tap})[last] - v(xc.qb{$tap})[last]
     set qval = "$&qd"
     set vdval = "$&vd"
     echo $vdval $qval >> record{$tap}.txt
+    let step = 1
+
+    * move the bracket out while its ends agree
+    if n = 0
+      if qd > 0
+        let hi = lo
+        let lo = lo - 0.256
+        let moves = moves + 1
+        let step = 0
+      end
+    end
+    if n = 1
+      if qd < 0
+        let lo = hi
+        let hi = hi + 0.256
+        let moves = moves + 1
+        let step = 0
+      end
+    end
     if n > 1
       if qd > 0
         let hi = vd
@@ -100,9 +136,14 @@ foreach tap 0 1 2 3 4 5 6
         let lo = vd
       end
     end
+    if moves > 2
+      echo offset: tap $tap threshold not found within 896 mV of its tap difference
+      echo $tap >> missed.txt
+      let n = 10
+    end
     delete all
     let conv = conv + 1
-    let n = n + 1
+    let n = n + step
   end
 end
 echo conversions = $&conv

@@ -24,6 +24,22 @@ def read_reference(path):
         raise RecordError(f"{path}: not a number: {fields[0]!r}") from error
 
 
+def check_search(folder):
+    """Refuse a run whose transient stopped or whose search missed a threshold, saying which."""
+    stopped = os.path.join(folder, "stopped.txt")
+    if os.path.exists(stopped):
+        with open(stopped) as handle:
+            fields = handle.read().split()
+        when = f" at {float(fields[0]) * 1e6:.3f} us" if fields else ""
+        raise RecordError(f"the transient stopped{when} (simulator stop), so the run gives no figure")
+    missed = os.path.join(folder, "missed.txt")
+    if os.path.exists(missed):
+        with open(missed) as handle:
+            cases = [line.strip() for line in handle if line.strip()]
+        raise RecordError(
+            f"the search missed {len(cases)} threshold(s) ({'; '.join(cases)}), so the run gives no figure")
+
+
 def tap_threshold(folder, name):
     return threshold(*read_record(os.path.join(folder, name)))
 
@@ -85,6 +101,7 @@ def main(argv=None):
         return 2
     print(f"comparator: reading {argv[0]} records in {folder}", file=sys.stderr)
     try:
+        check_search(folder)
         REPORTS[argv[0]](folder)
     except RecordError as error:
         print(f"comparator: {error}", file=sys.stderr)

@@ -60,3 +60,23 @@ def test_garbled_reference_fails(tmp_path):
 def test_empty_folder_fails(tmp_path, capsys):
     assert main(["cmshift", str(tmp_path)]) == 1
     assert "outer_shift_mv" not in capsys.readouterr().out
+
+
+# a stop and a miss both fail, each with its own reason
+def test_stopped_transient_fails_as_a_stop(tmp_path, capsys):
+    shutil.copytree(CASES / "cmshift", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "stopped.txt").write_text("9.1234e-06 9.5e-06\n")
+    assert main(["cmshift", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "outer_shift_mv" not in captured.out
+    assert "stopped at 9.123 us (simulator stop)" in captured.err
+
+
+def test_missed_search_fails_as_a_miss(tmp_path, capsys):
+    shutil.copytree(CASES / "offset", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "missed.txt").write_text("0\n")
+    assert main(["offset", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "max_abs_offset_mv" not in captured.out
+    assert "missed 1 threshold(s)" in captured.err
+    assert "stopped" not in captured.err
