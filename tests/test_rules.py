@@ -37,14 +37,20 @@ def kit_layer(name):
     raise KeyError(name)
 
 
-def write_gds(path, shapes, top="core"):
-    """Write boxes (layer name, x1, y1, x2, y2 in um) into one cell."""
+def write_gds(path, shapes, top="core", child_shapes=()):
+    """Write boxes (layer name, x1, y1, x2, y2 in um) into a cell, and others into a placed child."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(top)
     for name, *box in shapes:
-        index = layout.layer(*kit_layer(name))
-        cell.shapes(index).insert(db.DBox(*box))
+        cell.shapes(layout.layer(*kit_layer(name))).insert(db.DBox(*box))
+
+    # place the child rotated by 90 degrees and moved, as a latch would be
+    if child_shapes:
+        child = layout.create_cell("child")
+        for name, *box in child_shapes:
+            child.shapes(layout.layer(*kit_layer(name))).insert(db.DBox(*box))
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(10, 20))))
     layout.write(str(path))
     return path
 
@@ -111,6 +117,14 @@ def test_lu_b_ignores_n_well(tmp_path):
     assert "lu_b_worst_um" not in figures
 
 
+def test_lu_b_ignores_n_plus_block(tmp_path):
+    # active under nSD:block is not N+
+    shapes = lu_b_shapes(40) + [("nSD.block", -1, -1, 2, 2)]
+    result, figures = run_rules(write_gds(tmp_path / "core.gds", shapes))
+    assert figures["lu_b_areas"] == 0
+    assert figures["lu_b_violations"] == 0
+
+
 def test_lu_b_tie_inside_n_well_does_not_count(tmp_path):
     shapes = lu_b_shapes(5) + [("NWell.drawing", 4, -1, 7, 2)]
     result, figures = run_rules(write_gds(tmp_path / "core.gds", shapes))
@@ -170,6 +184,14 @@ def test_m1_e_notch_in_one_polygon_fails(tmp_path):
         ("Metal1.drawing", 1.218, 1, 2.218, 3),
     ]
     check_wide(tmp_path, "M1.e", shapes, 1)
+
+
+def test_m2_e_neighbour_in_child_cell_fails(tmp_path):
+    # the child's line lands at x 9.8 to 10, y 20 to 22.5 in the top cell
+    shapes = [("Metal2.drawing", 9.162, 20, 9.562, 23)]
+    child = [("Metal2.drawing", 0, 0, 2.5, 0.2)]
+    result, figures = run_rules(write_gds(tmp_path / "core.gds", shapes, child_shapes=child))
+    assert figures["m2_e_violations"] == 1
 
 
 def test_m1_e_short_wide_part_passes(tmp_path):
