@@ -33,9 +33,12 @@ WIDE_RULES = [("m1_e", "metal1", 0.3, 1.0, 0.22), ("m1_f", "metal1", 10.0, 10.0,
 for number in range(2, 6):
     WIDE_RULES.append((f"m{number}_e", f"metal{number}", 0.39, 1.0, 0.24))
     WIDE_RULES.append((f"m{number}_f", f"metal{number}", 10.0, 10.0, 0.6))
+
+# TM2.bR is checked inside inductor areas too, which the rules exempt, because the core has none.
 WIDE_RULES.append(("tm2_br", "topmetal2", 5.0, 50.0, 5.0))
 
-# polygon standing in for a circle; vertices lie on the circle and on both axes
+# A disc is drawn with its vertices on the circle, four of them on the axes, so a tie grows by
+# exactly the distance along the axes and by at most 1 nm less in other directions.
 DISC_POINTS = 512
 
 
@@ -113,7 +116,7 @@ def grown(region, distance):
 
 def lu_b(regions, dbu):
     """LU.b: N+ active outside the n-well within 20 um of a substrate tie."""
-    # N+ and P+ as the kit's rule deck derives them
+    # derive N+ and P+ as the kit's rule deck does
     outside = regions["nwell"] + regions["pwell_block"]
     nplus = regions["activ"] - regions["psd"] - regions["nsd_block"] - outside
     ties = (regions["activ"] & regions["psd"]) - outside

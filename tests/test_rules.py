@@ -72,7 +72,7 @@ def figure_name(rule):
     return rule.lower().replace(".", "_") + "_violations"
 
 
-# LU.b cases: N+ active 1 um square, substrate tie 1 um square at a distance from its far side
+# LU.b cases, an N+ square of 1 um and a tie square at a distance from its far side
 def lu_b_shapes(distance):
     return [
         ("Activ.drawing", 0, 0, 1, 1),
@@ -133,7 +133,7 @@ def test_lu_b_tie_inside_n_well_does_not_count(tmp_path):
     assert "lu_b_worst_um" not in figures
 
 
-# wide-metal cases: a wide line and a narrow neighbour above it, run above the limit
+# wide-metal cases, a wide line and a narrow neighbour above it over a run beyond the limit
 def wide_shapes(layer, width, run, space, length=None):
     length = run + 2 if length is None else length
     narrow = NARROW[layer]
