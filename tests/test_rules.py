@@ -96,6 +96,19 @@ def test_lu_b_tie_beyond_limit(tmp_path):
     assert figures["lu_b_worst_um"] == pytest.approx(20.01, abs=0.002)
 
 
+@pytest.mark.parametrize("offset, violations", [(14.135, 0), (14.15, 1)], ids=["19.990", "20.011"])
+def test_lu_b_diagonal_tie(tmp_path, offset, violations):
+    # the tie sits diagonally, offset in x and y from the far corner of the N+ square
+    shapes = [
+        ("Activ.drawing", 0, 0, 1, 1),
+        ("Activ.drawing", offset, offset, offset + 1, offset + 1),
+        ("pSD.drawing", offset, offset, offset + 1, offset + 1),
+    ]
+    result, figures = run_rules(write_gds(tmp_path / "core.gds", shapes))
+    assert figures["lu_b_violations"] == violations
+    assert figures["lu_b_worst_um"] == pytest.approx(offset * 2 ** 0.5, abs=0.002)
+
+
 def test_lu_b_far_end_of_long_area(tmp_path):
     # the strip's near end is 0.5 um from the tie, its far end 30.5 um
     shapes = [
