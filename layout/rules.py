@@ -49,8 +49,8 @@ def fail(message):
 
 def kit_layers():
     """Layer and datatype of each name in LAYERS, from the kit's layer file."""
-    path = os.path.join(os.environ.get("PDK_ROOT", ""), LAYER_FILE)
-    if not os.environ.get("PDK_ROOT") or not os.path.isfile(path):
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LAYER_FILE)
+    if not os.path.isfile(path):
         fail(f"kit layer file not found at {path} (set PDK_ROOT)")
     try:
         tree = ElementTree.parse(path)
@@ -74,6 +74,7 @@ def kit_layers():
             layers[key] = (int(layer), int(datatype))
         except ValueError:
             fail(f"layer {name} has an unreadable source '{sources[name]}' in {path}")
+    print(f"rules: layers from {path}")
     return layers
 
 
@@ -140,7 +141,7 @@ def lu_b(regions, dbu):
 
     # bisect for the smallest distance that covers every N+ area, to one database unit
     box = (nplus + ties).bbox()
-    low, high = 0, math.ceil(math.hypot(box.width(), box.height()))
+    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 2
     while high - low > 1:
         middle = (low + high) // 2
         if (nplus - grown(ties, middle)).is_empty():
