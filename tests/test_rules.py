@@ -173,6 +173,19 @@ def test_wide_space_fails(tmp_path, rule, layer, width, run, space):
     check_wide(tmp_path, rule, wide_shapes(layer, width + 0.1, run, space - 0.002), 1)
 
 
+@pytest.mark.parametrize("rule, layer, width, run, space", [
+    ("M3.e", "Metal3", 0.5, 2.0, 0.238),
+    ("M2.f", "Metal2", 12.0, 20.0, 0.598),
+], ids=["M3.e", "M2.f"])
+def test_two_wide_lines_fail(tmp_path, rule, layer, width, run, space):
+    # both lines are wide, so each one's edge lies on the wide region
+    shapes = [
+        (f"{layer}.drawing", 0, 0, run, width),
+        (f"{layer}.drawing", 0, width + space, run, 2 * width + space),
+    ]
+    check_wide(tmp_path, rule, shapes, 1)
+
+
 def test_m2_e_line_at_width_passes(tmp_path):
     check_wide(tmp_path, "M2.e", wide_shapes("Metal2", 0.39, 1.0, 0.238), 0)
 
