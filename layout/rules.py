@@ -160,6 +160,8 @@ def wide_spacing(metal, width, run, space):
     if wide.is_empty():
         return 0
 
+    # Check the whole layer's space, not the layer against its wide part as the kit's deck does,
+    # because there each wide edge shields its own copy and two wide lines are never reported.
     # Space pairs include notches inside one polygon. Projection metrics measure only where
     # the edges face each other, so each pair's edges are cut to their common run.
     pairs = metal.space_check(space, False, db.Metrics.Projection, None, run + 1, None)
