@@ -133,7 +133,8 @@ def lu_b(regions, dbu):
         print(f"lu_b_violations = {nplus.count()}")
         return nplus.count()
 
-    # count the areas with any part beyond the limit
+    # Count the areas with any part beyond the limit. The rules ask this of every portion of
+    # N+ active, while the kit's deck passes an area that only reaches into the zone.
     limit = round(LU_B_UM / dbu)
     far = nplus - grown(ties, limit)
     violations = nplus.overlapping(far).count()
