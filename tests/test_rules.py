@@ -14,7 +14,7 @@ SCRIPT = ROOT / "layout" / "rules.py"
 PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
 LAYER_FILE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# least width of the neighbouring line on each layer, from the SG13G2 Layout Rules
+# least width of the neighbouring line on each layer (SG13G2 Layout Rules, M1.a, Mn.a and TM2.a)
 NARROW = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal2": 2.0}
 
 # rule, layer, width above, parallel run above, least space (um), as in the SG13G2 Layout Rules
