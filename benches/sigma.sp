@@ -1,4 +1,6 @@
-mid-tap comparator offset with the body-control loop
+mid-tap comparator offset on the whole core with the body-control loop
+.include design/core.sp
+
 * supply and enable
 VDD vdd 0 {vdd}
 VEN enx 0 {vdd}
@@ -8,17 +10,6 @@ REN enx en 1k
 VSTB stbx 0 pulse(0 {vdd} 100n 0.1n 0.1n 250n 1u)
 RSTB stbx stb 200
 
-* mid taps and VMID from sources through the ladder's impedance and decoupling
-VT3 t3x 0 {vdd/2 - 0.5*vdd/37.5}
-VT4 t4x 0 {vdd/2 + 0.5*vdd/37.5}
-VMID vmidx 0 {vdd/2}
-RT3 t3x t3 150k
-RT4 t4x t4 150k
-RMID vmidx vmid 1.5meg
-CT3 t3 0 1p
-CT4 t4 0 1p
-CMID vmid 0 0.3p
-
 * column lines from sources through the refresh path, loaded by the line capacitance
 VP lpx 0 {vcm}
 VN lnx 0 {vcm}
@@ -27,18 +18,23 @@ RLN lnx inn 10k
 CLP inp 0 1.2p
 CLN inn 0 1.2p
 
-* mid latch (RP = T3, RN = T4), replica and OTA on one well
-XL3 inp inn t3 t4 stb nw q3 qb3 vdd 0 latch
-XREP vmid nw x en vdd 0 replica
+* loop closed: ladder, core with the replica, OTA
+XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+XC inp inn t0 t1 t2 t3 t4 t5 t6 t7 vmid stb en nw x q0 q1 q2 q3 q4 q5 q6 vdd 0 core
 XO x vmid en nw vdd 0 ota
-* well strip and the six latches left out
-CNW nw 0 150f
+
+* encoder inputs
+CQ0 q0 0 5f
+CQ1 q1 0 5f
+CQ2 q2 0 5f
 CQ3 q3 0 5f
-CQB3 qb3 0 5f
+CQ4 q4 0 5f
+CQ5 q5 0 5f
+CQ6 q6 0 5f
 
 .control
 set num_threads=1
-save q3 qb3 vdd nw t3 t4 inp inn
+save q3 xc.qb3 vdd nw t3 t4 inp inn
 
 * settle the loop; the sample's mismatch stays for every strobe
 op
@@ -52,7 +48,10 @@ echo $refval > reference3.txt
 setplot const
 let vcm0 = op1.vcm_in
 
-* bisect the threshold from a 192 mV bracket in nine conversions of one transient
+* Bisect the mid latch's threshold from a 192 mV bracket in nine conversions of one
+* transient, after a first strobe that is left unread because the operating point leaves the
+* latch outputs, which float in reset, at arbitrary levels. A transient that ends before its
+* pause is written to stopped.txt.
 let lo = op1.ref_tap3 - 0.096
 let hi = op1.ref_tap3 + 0.096
 let n = 0
@@ -70,16 +69,22 @@ while n < 9
   let vneg = vcm0 - vd / 2
   alter vp dc = vpos
   alter vn dc = vneg
-  let tread = n * 1e-6 + 500e-9
+  let tread = n * 1e-6 + 1.5e-6
   set tr = "$&tread"
   stop when time = $tr
   if n = 0
-    tran 10n 10u
+    tran 10n 11u
   else
     resume
   end
   let last = length(time) - 1
-  let qd = v(q3)[last] - v(qb3)[last]
+  let tnow = time[last]
+  if tnow < tread - 1e-9
+    echo sigma: transient stopped at $&tnow s before the strobe read at $tr s
+    echo $&tnow $tr > stopped.txt
+    break
+  end
+  let qd = v(q3)[last] - v(xc.qb3)[last]
   set qval = "$&qd"
   set vdval = "$&vd"
   echo $vdval $qval >> record3.txt

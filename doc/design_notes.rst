@@ -150,6 +150,27 @@ Column-law bench loaded by a capacitor
    The column-law bench first loaded each line with seven assumed 30 fF capacitors and could not
    see the error above. It now loads the lines with the core itself, in reset.
 
+Runs that give no figure
+------------------------
+
+Search that missed its threshold
+   cmshift at ff_hot and sf_hot ran every conversion and still gave no figure. At sf_hot latch
+   0's threshold at 0.45 V lay at -411 mV, outside the fixed 256 mV bracket about its tap
+   difference. At ff_hot the first strobe after the operating point decided the wrong way,
+   because the outputs float in reset and start at an arbitrary level, so the record changed
+   decision three times. The offset and cmshift benches now leave the first strobe unread and
+   move the bracket out by 256 mV while both its ends give one decision, up to three times.
+   Each bench writes a transient that ended before its pause to stopped.txt and a bracket
+   that never closed to missed.txt, and the post script names the one it found, so a run tells
+   a simulator stop from a search miss. The decision bench prints the same distinction. With
+   the first-cut latch cmshift then gives 142 mV at ff_hot and 202 mV at sf_hot
+   (``signoff sim signoff/nikread.toml cmshift --corner ff_hot``, schematic).
+
+Floating SR stack nodes
+   In reset the node between each SR stack's data device and its strobe device has both
+   devices off, and it sat at -0.17 V at ss_cold. Pulling it to VSS in reset did not remove
+   the column stop at ss_cold (scratch run), so the stop has another cause.
+
 Run times
 ---------
 
