@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ENCODER := build/logic/encoder.vvp
 
-.PHONY: all test pytest signoff run clean
+.PHONY: all test pytest signoff run gds clean
 
 all: test
 
@@ -15,11 +15,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(ENCODER)
+signoff: $(ENCODER) gds
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# drawn comparator core; KLayout's Python carries the kit's PCell library
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py $@
 
 # whole circuit at typical, printing the 24 codes
 run: $(ENCODER)

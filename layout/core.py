@@ -1,0 +1,450 @@
+# Comparator core layout
+
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KIT, "python"))
+sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+}
+LABEL = 25
+
+SLICE_WIDTH = 16.0
+GROUP_GAP = 0.4
+TRACK_PITCH = 0.45
+RISER_PITCH = 0.6
+GATE_DROP = 0.75
+BUS_PITCH = 0.9
+CUT = 0.19
+HALF = CUT / 2
+
+
+# Device list
+# A group is one PCell: kind, finger width, length, the nets of its source/drain strips
+# from left to right and the net of each gate. Fingers of one schematic device that sit in
+# different groups are joined by the wiring, and LVS merges them back.
+def group(kind, w, l, sd, gates):
+    assert len(sd) == len(gates) + 1
+    return {"kind": kind, "w": w, "l": l, "sd": sd, "gates": gates}
+
+
+def ab_pair(kind, w, l, side_a, side_b):
+    # cross-coupled pair in the order A B B A A B B A, four fingers a device
+    (tail_a, out_a, gate_a), (tail_b, out_b, gate_b) = side_a, side_b
+    return [
+        group(kind, w, l, [tail_a, out_a], [gate_a]),
+        group(kind, w, l, [tail_b, out_b, tail_b], [gate_b, gate_b]),
+        group(kind, w, l, [tail_a, out_a, tail_a], [gate_a, gate_a]),
+        group(kind, w, l, [tail_b, out_b, tail_b], [gate_b, gate_b]),
+        group(kind, w, l, [out_a, tail_a], [gate_a]),
+    ]
+
+
+def quad_row(kind, w, tail, left, right, gates):
+    # one row of a quad: a dummy at each end, tied to the tail on all terminals
+    return group(kind, w, 2.0, [tail, tail, left, tail, right, tail, tail], [tail, *gates, tail])
+
+
+# Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
+# n-well a band sits in. Room for four more small devices is left at the right of N1 and P4.
+LATCH = [
+    ("tap", "VSS", "ptap1"),
+    ("mos", "N1", [
+        group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
+        group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
+        group("nmos", 0.3, 0.13, ["DA", "VSS", "DB"], ["OA", "OB"]),
+        group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
+        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
+        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
+    ]),
+    ("mos", "N2", [
+        group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8),
+        group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
+    ]),
+    ("mos", "N3", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
+    ("mos", "N4", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
+    ("mos", "N5", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
+    ("tap", "VSS", "ptap1"),
+    ("mos", "P1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
+    ("mos", "P2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
+    ("mos", "P3", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
+    ("tap", "NW", "ntap1", "NW"),
+    ("mos", "P4", [
+        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
+        group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"]),
+        group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
+        group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
+        group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
+        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
+    ], "VDD"),
+    ("mos", "P5", [
+        group("pmos", 0.5, 0.13, ["VDD", "PT"] * 4 + ["VDD"], ["STBB"] * 8),
+        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
+    ], "VDD"),
+    ("tap", "VDD", "ntap1", "VDD"),
+]
+
+# The replica follows the latch's bands, so its devices see the same wells and neighbours.
+REPLICA = [
+    ("tap", "VSS", "ptap1"),
+    ("mos", "N1", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
+    ("mos", "N2", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
+    ("mos", "N3", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
+    ("mos", "N4", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
+    ("mos", "N5", []),
+    ("tap", "VSS", "ptap1"),
+    ("mos", "P1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
+    ("mos", "P2", [], "NW"),
+    ("mos", "P3", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
+    ("tap", "NW", "ntap1", "NW"),
+    ("mos", "P4", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
+    ("mos", "P5", [group("pmos", 0.5, 0.13, ["VDD", "PT"], ["ENB"])], "VDD"),
+    ("tap", "VDD", "ntap1", "VDD"),
+]
+
+# Bus on Metal5 over the slices, from the top down; the inputs run between two VSS shields.
+BUS = ["VDD", "VSS", "INP", "INN", "VSS.2", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "NW"]
+WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
+
+# Risers on Metal4, in slice order from the left; the first ones reach the bus.
+LATCH_RISERS = ["VDD", "VSS", "INP", "INN", "RP", "RN", "NW", "STB", "Q",
+                "STBB", "STBD", "OA", "OB", "PT", "NT", "PA", "PB", "NA", "NB",
+                "DA", "DB", "S", "SB", "QB", "HA", "HB"]
+# The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
+REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", None, "PT", "NT", "PA", "NA"]
+ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYER[layer])
+        self.cell.shapes(index).insert(db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        number = LAYER[layer][0]
+        self.cell.shapes(self.layout.layer(number, LABEL)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def place(self, child, x, y, rotate=False):
+        trans = db.DCplxTrans(1, 90 if rotate else 0, False, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def pcell(layout, kind, w, l, fingers):
+    params = {"w": f"{round(w * fingers, 3)}u", "l": f"{l}u", "ng": fingers}
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"layout: no PCell {kind} in SG13_dev")
+    return cell
+
+
+def shapes_of(layout, cell, layer):
+    boxes = {tuple(round(v, 3) for v in (s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top))
+             for s in cell.each_shape(layout.layer(*LAYER[layer])) if s.is_box()}
+    return sorted(boxes)
+
+
+class Slice:
+    """One slice: its bands stacked with a wiring channel between each pair."""
+
+    def __init__(self, layout, name, bands, risers):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        self.bands = bands
+        self.risers = {net: 0.5 + RISER_PITCH * index for index, net in enumerate(risers) if net}
+        self.tracks = {}
+        self.build()
+
+    # strips and gates of every band, before anything is placed
+    def measure(self):
+        measured = []
+        for band in self.bands:
+            if band[0] == "tap":
+                measured.append({"tap": band, "height": 1.0, "sd": [], "gates": [], "well": band[3] if len(band) > 3 else None})
+                continue
+            _, name, groups, *well = band
+            x, parts, height = 0.6, [], 0.0
+            for item in groups:
+                cell = pcell(self.layout, item["kind"], item["w"], item["l"], len(item["gates"]))
+                metal = shapes_of(self.layout, cell, "Metal1")
+                poly = shapes_of(self.layout, cell, "GatPoly")
+                activ = shapes_of(self.layout, cell, "Activ")
+                strips = sorted({(m[0], m[2]): m for m in metal}.values())
+                left = min(a[0] for a in activ)
+                right = max(a[2] for a in activ)
+                top = max(a[3] for a in activ)
+                parts.append({"cell": cell, "x": x - left, "item": item, "strips": strips, "poly": poly,
+                              "left": x, "right": x + right - left, "top": top})
+                height = max(height, top)
+                x += right - left + GROUP_GAP
+            # centre the band in the slice
+            used = x - GROUP_GAP - 0.6
+            if used > SLICE_WIDTH - 0.8:
+                raise SystemExit(f"layout: band {name} of {self.cell.name} is {used:.2f} um wide")
+            shift = (SLICE_WIDTH - used) / 2 - 0.6
+            for part in parts:
+                part["x"] += shift
+                part["left"] += shift
+                part["right"] += shift
+            measured.append({"name": name, "parts": parts, "height": height, "well": well[0] if well else None})
+        return measured
+
+    def build(self):
+        bands = self.measure()
+        d = self.draw
+
+        # stack bands and channels; rising terminals are (net, x, y) on strips, falling ones on gate pads
+        y = 0.6
+        channels = []
+        rising = []
+        for band in bands:
+            falling = []
+            if "tap" not in band:
+                for part in band["parts"]:
+                    for finger, net in zip(part["poly"], part["item"]["gates"]):
+                        falling.append((net, part["x"] + (finger[0] + finger[2]) / 2))
+            channel = self.channel(y, rising, falling)
+            channels.append(channel)
+            if "tap" in band:
+                base = channel["end"] + 0.6
+                band["base"], band["bottom"], band["top"] = base, base, base + 1.0
+                rising = [(band["tap"][1], x, base + 0.5) for x in tap_points()]
+            else:
+                base = channel["end"] + 0.45 + GATE_DROP
+                band["base"], band["bottom"], band["top"] = base, base - GATE_DROP - 0.45, base + band["height"]
+                channel["falling"] = [(net, x, base - GATE_DROP) for net, x in falling]
+                rising = []
+                for part in band["parts"]:
+                    for strip, net in zip(part["strips"], part["item"]["sd"]):
+                        sx = part["x"] + (strip[0] + strip[2]) / 2
+                        tall = strip[3] - strip[1] >= 0.29
+                        sy = strip[3] - HALF - 0.05 if tall else (strip[1] + strip[3]) / 2
+                        rising.append((net, sx, base + sy))
+            band["rising"] = rising
+            y = band["top"] + 0.4
+        channels.append(self.channel(y, rising, []))
+        self.devices_top = channels[-1]["end"] + 0.6
+
+        # devices, gate pads and strip vias
+        for band in bands:
+            base = band["base"]
+            if "tap" in band:
+                d.place(pcell_tap(self.layout, band["tap"][2]), SLICE_WIDTH - 1.0, base, rotate=True)
+                for net, vx, vy in band["rising"]:
+                    d.square("Via1", vx, vy, HALF)
+                continue
+            for part in band["parts"]:
+                d.place(part["cell"], part["x"], base)
+                gy = base - GATE_DROP
+                for finger in part["poly"]:
+                    fx = part["x"] + (finger[0] + finger[2]) / 2
+                    d.box("GatPoly", part["x"] + finger[0], base + finger[1] + 0.02, part["x"] + finger[2], gy)
+                    d.square("GatPoly", fx, gy, 0.15)
+                    d.square("Cont", fx, gy, 0.08)
+                    d.box("Metal1", fx - 0.15, gy - 0.16, fx + 0.15, gy + 0.16)
+                    d.square("Via1", fx, gy, HALF)
+            for net, vx, vy in band["rising"]:
+                d.box("Metal1", vx - 0.105, vy - 0.225, vx + 0.105, vy + 0.225)
+                d.square("Via1", vx, vy, HALF)
+            if band["parts"] and band["parts"][0]["item"]["kind"] == "pmos":
+                left = band["parts"][0]["left"] - 0.18
+                right = band["parts"][-1]["right"] + 0.18
+                d.box("pSD", left, base - GATE_DROP - 0.25, right, base + band["height"] + 0.3)
+
+        # wells: one rectangle a well net, the full slice width so that neighbours merge
+        for well in ("NW", "VDD"):
+            inside = [b for b in bands if b["well"] == well]
+            if inside:
+                d.box("NWell", 0, min(b["bottom"] for b in inside) - 0.4, SLICE_WIDTH, max(b["top"] for b in inside) + 0.4)
+
+        # channels: Metal2 drops onto Metal3 tracks
+        tracks = []
+        for channel in channels:
+            spans = {}
+            for net, x, vy in channel["rising"]:
+                ty = channel["lower"][net]
+                d.box("Metal2", x - 0.1, vy - 0.15, x + 0.1, ty + 0.15)
+                d.square("Via2", x, ty, HALF)
+                spans.setdefault((net, ty), []).append(x)
+            for net, x, gy in channel["falling"]:
+                ty = channel["upper"][net]
+                d.box("Metal2", x - 0.1, gy + 0.15, x + 0.1, ty - 0.15)
+                d.square("Via2", x, ty, HALF)
+                spans.setdefault((net, ty), []).append(x)
+            for (net, ty), xs in spans.items():
+                tracks.append([net, ty, min(xs), max(xs)])
+
+        # risers join the tracks of one net
+        by_net = {}
+        for track in tracks:
+            by_net.setdefault(track[0], []).append(track)
+        self.riser_span = {}
+        for net, joined in by_net.items():
+            if len(joined) < 2 and net not in self.risers:
+                continue
+            if net not in self.risers:
+                raise SystemExit(f"layout: net {net} of {self.cell.name} has {len(joined)} tracks and no riser")
+            x = self.risers[net]
+            for track in joined:
+                track[2], track[3] = min(track[2], x), max(track[3], x)
+                d.square("Via3", x, track[1], HALF)
+            self.riser_span[net] = [min(t[1] for t in joined), max(t[1] for t in joined)]
+        for net, ty, left, right in tracks:
+            if right - left < 0.45:
+                middle = (left + right) / 2
+                left, right = middle - 0.225, middle + 0.225
+            d.box("Metal3", left - 0.15, ty - 0.1, right + 0.15, ty + 0.1)
+        self.tracks = tracks
+
+    def channel(self, y, rising, falling):
+        # lower tracks take the strips below, upper tracks the gates above
+        lower = unique(net for net, _, _ in rising)
+        upper = unique(net for net, _ in falling)
+        channel = {"lower": {}, "upper": {}, "rising": rising, "falling": []}
+        ty = y
+        for net in lower:
+            ty += TRACK_PITCH
+            channel["lower"][net] = ty
+        if lower and upper:
+            ty += 0.5
+        for net in upper:
+            ty += TRACK_PITCH
+            channel["upper"][net] = ty
+        channel["end"] = ty
+        return channel
+
+    def finish(self, bus_y, reach):
+        # risers up to their bus line or to the given height
+        d = self.draw
+        for net, (low, high) in self.riser_span.items():
+            x = self.risers[net]
+            top = high
+            for line, line_y in bus_y.items():
+                if net in ON_BUS and line.split(".")[0] == net:
+                    top = max(top, line_y)
+                    d.square("Via4", x, line_y, HALF)
+                    d.box("Metal5", x - 0.3, line_y - 0.18, x + 0.3, line_y + 0.18)
+            if net in reach:
+                top = max(top, reach[net])
+            if top - low < 0.45:
+                low, top = (low + top) / 2 - 0.225, (low + top) / 2 + 0.225
+            d.box("Metal4", x - 0.1, low - 0.15, x + 0.1, top + 0.15)
+
+
+def unique(items):
+    seen = []
+    for item in items:
+        if item not in seen:
+            seen.append(item)
+    return seen
+
+
+def tap_points():
+    return [2.0 + 3.0 * index for index in range(5)]
+
+
+def pcell_tap(layout, kind):
+    cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": f"{SLICE_WIDTH - 2.0}u"})
+    if cell is None:
+        raise SystemExit(f"layout: no PCell {kind} in SG13_dev")
+    return cell
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    print("layout: drawing the latch and replica slices")
+    latch = Slice(layout, "latch", LATCH, LATCH_RISERS)
+    replica = Slice(layout, "replica", REPLICA, REPLICA_RISERS)
+    height = max(latch.devices_top, replica.devices_top)
+
+    # bus lines from the top of the slices down
+    bus_y = {}
+    for index, net in enumerate(BUS):
+        bus_y[net] = height - 0.6 - BUS_PITCH * index
+    tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "STB": height, "Q": height - 0.3,
+            "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
+    lows = {"RP": bus_y["T7"], "RN": bus_y["T7"]}
+    for piece in (latch, replica):
+        for net, low in lows.items():
+            if net in piece.riser_span:
+                piece.riser_span[net][0] = min(piece.riser_span[net][0], low)
+        piece.finish(bus_y, tops)
+
+    core = layout.create_cell("core")
+    d = Drawing(layout, core)
+    order = [("latch", 0), ("latch", 1), ("latch", 2), ("replica", None),
+             ("latch", 3), ("latch", 4), ("latch", 5), ("latch", 6)]
+    width = SLICE_WIDTH * len(order)
+    for slot, (kind, number) in enumerate(order):
+        x0 = slot * SLICE_WIDTH
+        piece = latch if kind == "latch" else replica
+        d.place(piece.cell, x0, 0)
+        if kind == "latch":
+            # each latch takes its own pair of taps
+            for port, tap in (("RP", number), ("RN", 7 - number)):
+                x = x0 + latch.risers[port]
+                d.square("Via4", x, bus_y[f"T{tap}"], HALF)
+                d.box("Metal5", x - 0.3, bus_y[f"T{tap}"] - 0.18, x + 0.3, bus_y[f"T{tap}"] + 0.18)
+            x = x0 + latch.risers["Q"]
+            pin(d, "Metal4", f"Q{number}", x, height - 0.3)
+        else:
+            for net in ("X", "VMID", "EN"):
+                pin(d, "Metal4", net, x0 + replica.risers[net], height - 0.3)
+
+    # bus lines over the whole row
+    for net in BUS:
+        half = WIDE.get(net, 0.36) / 2
+        d.box("Metal5", 0, bus_y[net] - half, width, bus_y[net] + half)
+        name = net.split(".")[0]
+        if "." not in net:
+            d.label("Metal5", name, 0.3, bus_y[net])
+
+    # strobe tree: three levels of equal branches down to every slice
+    stb_x = latch.risers["STB"]
+    leaves = [slot * SLICE_WIDTH + stb_x for slot in range(len(order))]
+    level_y = height + 1.0
+    for x in leaves:
+        d.box("Metal4", x - 0.1, height - 0.3, x + 0.1, level_y + 0.15)
+        d.square("Via4", x, level_y, HALF)
+    points = leaves
+    while len(points) > 1:
+        pairs = [(points[i], points[i + 1]) for i in range(0, len(points), 2)]
+        for left, right in pairs:
+            d.box("Metal5", left - 0.15, level_y - 0.2, right + 0.15, level_y + 0.2)
+        points = [(left + right) / 2 for left, right in pairs]
+        next_y = level_y + 1.5
+        for x in points:
+            d.square("Via4", x, level_y, HALF)
+            d.box("Metal4", x - 0.1, level_y - 0.15, x + 0.1, next_y + 0.15 if len(points) > 1 else next_y + 0.5)
+            if len(points) > 1:
+                d.square("Via4", x, next_y, HALF)
+        level_y = next_y
+    pin(d, "Metal4", "STB", points[0], level_y + 0.3)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    print(f"layout: wrote {path}, core {width:.1f} x {level_y + 0.8:.1f} um")
+
+
+def pin(d, layer, name, x, y):
+    d.box(layer, x - 0.1, y - 0.2, x + 0.1, y + 0.2)
+    d.label(layer, name, x, y)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
