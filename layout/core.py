@@ -167,7 +167,11 @@ class Slice:
         self.bands = bands
         self.risers = {net: 0.5 + RISER_PITCH * index for index, net in enumerate(risers) if net}
         self.tracks = {}
-        self.build()
+        self.bands_measured = self.measure()
+
+    def sizes(self):
+        # tracks each channel needs, so that every slice can share one set of band heights
+        return [(len(c["lower"]), len(c["upper"])) for c in self.plan([(0, 0)] * (len(self.bands) + 1))[1]]
 
     # strips and gates of every band, before anything is placed
     def measure(self):
@@ -203,9 +207,8 @@ class Slice:
             measured.append({"name": name, "parts": parts, "height": height, "well": well[0] if well else None})
         return measured
 
-    def build(self):
-        bands = self.measure()
-        d = self.draw
+    def plan(self, sizes):
+        bands = [dict(band) for band in self.bands_measured]
 
         # stack bands and channels; rising terminals are (net, x, y) on strips, falling ones on gate pads
         y = 0.6
@@ -217,7 +220,7 @@ class Slice:
                 for part in band["parts"]:
                     for finger, net in zip(part["poly"], part["item"]["gates"]):
                         falling.append((net, part["x"] + (finger[0] + finger[2]) / 2))
-            channel = self.channel(y, rising, falling)
+            channel = self.channel(y, rising, falling, sizes[len(channels)])
             channels.append(channel)
             if "tap" in band:
                 base = channel["end"] + 0.6
@@ -236,8 +239,13 @@ class Slice:
                         rising.append((net, sx, base + sy))
             band["rising"] = rising
             y = band["top"] + 0.4
-        channels.append(self.channel(y, rising, []))
+        channels.append(self.channel(y, rising, [], sizes[len(channels)]))
+        return bands, channels
+
+    def build(self, sizes):
+        bands, channels = self.plan(sizes)
         self.devices_top = channels[-1]["end"] + 0.6
+        d = self.draw
 
         # devices, gate pads and strip vias
         for band in bands:
@@ -310,7 +318,7 @@ class Slice:
             d.box("Metal3", left - 0.15, ty - 0.1, right + 0.15, ty + 0.1)
         self.tracks = tracks
 
-    def channel(self, y, rising, falling):
+    def channel(self, y, rising, falling, size):
         # lower tracks take the strips below, upper tracks the gates above
         lower = unique(net for net, _, _ in rising)
         upper = unique(net for net, _ in falling)
@@ -319,11 +327,13 @@ class Slice:
         for net in lower:
             ty += TRACK_PITCH
             channel["lower"][net] = ty
-        if lower and upper:
+        ty += TRACK_PITCH * (size[0] - len(lower))
+        if size[0] or lower:
             ty += 0.5
         for net in upper:
             ty += TRACK_PITCH
             channel["upper"][net] = ty
+        ty += TRACK_PITCH * (size[1] - len(upper))
         channel["end"] = ty
         return channel
 
@@ -370,6 +380,13 @@ def main(path):
     print("layout: drawing the latch and replica slices")
     latch = Slice(layout, "latch", LATCH, LATCH_RISERS)
     replica = Slice(layout, "replica", REPLICA, REPLICA_RISERS)
+
+    # one set of band and channel heights for both, so that wells and tap rows line up
+    for band_a, band_b in zip(latch.bands_measured, replica.bands_measured):
+        band_a["height"] = band_b["height"] = max(band_a["height"], band_b["height"])
+    sizes = [tuple(max(pair) for pair in zip(a, b)) for a, b in zip(latch.sizes(), replica.sizes())]
+    latch.build(sizes)
+    replica.build(sizes)
     height = max(latch.devices_top, replica.devices_top)
 
     # bus lines from the top of the slices down
