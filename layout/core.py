@@ -23,6 +23,7 @@ TRACK_PITCH = 0.45
 RISER_PITCH = 0.6
 GATE_DROP = 0.75
 BUS_PITCH = 0.9
+GRID = 0.005
 CUT = 0.19
 HALF = CUT / 2
 
@@ -114,13 +115,24 @@ REPLICA = [
 BUS = ["VDD", "VSS", "INP", "INN", "VSS.2", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "NW"]
 WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
-# Risers on Metal4, in slice order from the left; the first ones reach the bus.
-LATCH_RISERS = ["VDD", "VSS", "INP", "INN", "RP", "RN", "NW", "STB", "Q",
-                "STBB", "STBD", "OA", "OB", "PT", "NT", "PA", "PB", "NA", "NB",
-                "DA", "DB", "S", "SB", "QB", "HA", "HB"]
+# Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
+# sit between the two supplies. The two sides of the latch mirror each other about OA and OB,
+# so every side-A net has the same neighbours as its side-B twin and no strobe net runs beside
+# an output; the first cut had STBD beside OA and read 180 mV of offset extracted.
+LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "NW", "STB",
+                "STBB", "STBD", "PT", "NT",
+                "Q", "S", "DA", "HA", "PA", "NA", "OA", "OB", "NB", "PB", "HB", "DB", "SB", "QB"]
+
+# Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
+# about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
+TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB", "VMID", "X",
+               "Q", "S", "SM", "DA", "HA", "PA", "NA", "RP", "INP", "OA", "OB", "INN", "RN",
+               "NB", "PB", "HB", "DB", "RM", "SB", "QB"]
+
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
 REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", None, "PT", "NT", "PA", "NA"]
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
+FULL_HEIGHT = {"VDD", "VSS", "NW"}
 
 
 class Drawing:
@@ -129,6 +141,7 @@ class Drawing:
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*LAYER[layer])
+        left, bottom, right, top = (snap(v) for v in (left, bottom, right, top))
         self.cell.shapes(index).insert(db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
 
     def square(self, layer, x, y, half):
@@ -166,7 +179,6 @@ class Slice:
         self.draw = Drawing(layout, self.cell)
         self.bands = bands
         self.risers = {net: 0.5 + RISER_PITCH * index for index, net in enumerate(risers) if net}
-        self.tracks = {}
         self.bands_measured = self.measure()
 
     def sizes(self):
@@ -178,7 +190,7 @@ class Slice:
         measured = []
         for band in self.bands:
             if band[0] == "tap":
-                measured.append({"tap": band, "height": 1.0, "sd": [], "gates": [], "well": band[3] if len(band) > 3 else None})
+                measured.append({"tap": band, "height": 1.0, "well": band[3] if len(band) > 3 else None})
                 continue
             _, name, groups, *well = band
             x, parts, height = 0.6, [], 0.0
@@ -188,6 +200,11 @@ class Slice:
                 poly = shapes_of(self.layout, cell, "GatPoly")
                 activ = shapes_of(self.layout, cell, "Activ")
                 strips = sorted({(m[0], m[2]): m for m in metal}.values())
+
+                # A finger the PCell left without contacts would leave a strip unwired.
+                if len(strips) != len(item["sd"]) or len(poly) != len(item["gates"]):
+                    raise SystemExit(f"layout: {item['kind']} {item['w']}/{item['l']} in band {name} drew "
+                                     f"{len(strips)} strips and {len(poly)} gates")
                 left = min(a[0] for a in activ)
                 right = max(a[2] for a in activ)
                 top = max(a[3] for a in activ)
@@ -199,7 +216,7 @@ class Slice:
             used = x - GROUP_GAP - 0.6
             if used > SLICE_WIDTH - 0.8:
                 raise SystemExit(f"layout: band {name} of {self.cell.name} is {used:.2f} um wide")
-            shift = (SLICE_WIDTH - used) / 2 - 0.6
+            shift = snap((SLICE_WIDTH - used) / 2 - 0.6)
             for part in parts:
                 part["x"] += shift
                 part["left"] += shift
@@ -317,11 +334,14 @@ class Slice:
                 left, right = middle - 0.225, middle + 0.225
             d.box("Metal3", left - 0.15, ty - 0.1, right + 0.15, ty + 0.1)
         self.tracks = tracks
+        fingers = sum(len(part["item"]["gates"]) for band in bands for part in band.get("parts", []))
+        print(f"layout: {self.cell.name} slice, {fingers} fingers in {len(bands)} bands, "
+              f"{len(tracks)} tracks, {len(self.riser_span)} risers, {self.devices_top:.1f} um high")
 
     def channel(self, y, rising, falling, size):
         # lower tracks take the strips below, upper tracks the gates above
-        lower = unique(net for net, _, _ in rising)
-        upper = unique(net for net, _ in falling)
+        lower = sorted(unique(net for net, _, _ in rising), key=track_rank)
+        upper = sorted(unique(net for net, _ in falling), key=track_rank)
         channel = {"lower": {}, "upper": {}, "rising": rising, "falling": []}
         ty = y
         for net in lower:
@@ -340,9 +360,15 @@ class Slice:
     def finish(self, bus_y, reach):
         # risers up to their bus line or to the given height
         d = self.draw
+        bottom = min(low for low, _ in self.riser_span.values())
         for net, (low, high) in self.riser_span.items():
             x = self.risers[net]
             top = high
+
+            # Supplies and NW run the full height, so that the inputs' risers beside them see
+            # the same neighbour along their whole length.
+            if net in FULL_HEIGHT:
+                low = bottom
             for line, line_y in bus_y.items():
                 if net in ON_BUS and line.split(".")[0] == net:
                     top = max(top, line_y)
@@ -363,6 +389,14 @@ def unique(items):
     return seen
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def track_rank(net):
+    return TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER)
+
+
 def tap_points():
     return [2.0 + 3.0 * index for index in range(5)]
 
@@ -377,7 +411,7 @@ def pcell_tap(layout, kind):
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    print("layout: drawing the latch and replica slices")
+    print("layout: measuring the latch and replica slices")
     latch = Slice(layout, "latch", LATCH, LATCH_RISERS)
     replica = Slice(layout, "replica", REPLICA, REPLICA_RISERS)
 
