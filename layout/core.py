@@ -22,6 +22,7 @@ GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
 RISER_PITCH = 0.6
 GATE_DROP = 0.75
+WELL_GAP = 3.4
 BUS_PITCH = 0.9
 GRID = 0.005
 CUT = 0.19
@@ -55,38 +56,42 @@ def quad_row(kind, w, tail, left, right, gates):
 
 
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
-# n-well a band sits in. Room for four more small devices is left at the right of N1 and P4.
+# n-well a band sits in. Every band that OA and OB reach lies between the two cross-coupled
+# pairs, so the outputs stay short. The shorting switches sit between mirrored neighbours,
+# with the strobe inverters at the far end. Both logic bands keep room for about four more
+# small devices.
 LATCH = [
     ("tap", "VSS", "ptap1"),
-    ("mos", "N1", [
-        group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
-        group("nmos", 0.3, 0.13, ["DA", "VSS", "DB"], ["OA", "OB"]),
-        group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
-        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
-    ]),
-    ("mos", "N2", [
+    ("mos", "ntail", [
         group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8),
         group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
     ]),
-    ("mos", "N3", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
-    ("mos", "N4", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
-    ("mos", "N5", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
+    ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
+    ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
+    ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
+    ("mos", "nlogic", [
+        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
+        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
+        group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
+        group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
+        group("nmos", 0.3, 0.13, ["DA", "VSS", "DB"], ["OA", "OB"]),
+        group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
+    ]),
     ("tap", "VSS", "ptap1"),
-    ("mos", "P1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
-    ("mos", "P2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
-    ("mos", "P3", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
-    ("tap", "NW", "ntap1", "NW"),
-    ("mos", "P4", [
-        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
-        group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"]),
+    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "plogic", [
+        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
         group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
         group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
+        group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"]),
         group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
-        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
+        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
     ], "VDD"),
-    ("mos", "P5", [
+    ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
+    ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
+    ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
+    ("tap", "NW", "ntap1", "NW"),
+    ("mos", "ptail", [
         group("pmos", 0.5, 0.13, ["VDD", "PT"] * 4 + ["VDD"], ["STBB"] * 8),
         group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
     ], "VDD"),
@@ -96,18 +101,19 @@ LATCH = [
 # The replica follows the latch's bands, so its devices see the same wells and neighbours.
 REPLICA = [
     ("tap", "VSS", "ptap1"),
-    ("mos", "N1", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
-    ("mos", "N2", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
-    ("mos", "N3", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
-    ("mos", "N4", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
-    ("mos", "N5", []),
+    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
+    ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
+    ("mos", "nquad2", []),
+    ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
+    ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
     ("tap", "VSS", "ptap1"),
-    ("mos", "P1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
-    ("mos", "P2", [], "NW"),
-    ("mos", "P3", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
+    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "plogic", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
+    ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
+    ("mos", "pquad1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
+    ("mos", "pquad2", [], "NW"),
     ("tap", "NW", "ntap1", "NW"),
-    ("mos", "P4", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
-    ("mos", "P5", [group("pmos", 0.5, 0.13, ["VDD", "PT"], ["ENB"])], "VDD"),
+    ("mos", "ptail", [group("pmos", 0.5, 0.13, ["VDD", "PT"], ["ENB"])], "VDD"),
     ("tap", "VDD", "ntap1", "VDD"),
 ]
 
@@ -116,12 +122,12 @@ BUS = ["VDD", "VSS", "INP", "INN", "VSS.2", "T0", "T1", "T2", "T3", "T4", "T5", 
 WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
 # Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
-# sit between the two supplies. The two sides of the latch mirror each other about OA and OB,
-# so every side-A net has the same neighbours as its side-B twin and no strobe net runs beside
-# an output; the first cut had STBD beside OA and read 180 mV of offset extracted.
+# sit between the two supplies. The two sides of the latch mirror each other about a second
+# VSS riser between OA and OB, so every side-A net has the same neighbours as its side-B twin
+# and no strobe net runs beside an output. A name with a suffix is one more riser of its net.
 LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "NW", "STB",
                 "STBB", "STBD", "PT", "NT",
-                "Q", "S", "DA", "HA", "PA", "NA", "OA", "OB", "NB", "PB", "HB", "DB", "SB", "QB"]
+                "Q", "S", "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", "SB", "QB"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
 # about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
@@ -133,6 +139,9 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
 REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", None, "PT", "NT", "PA", "NA"]
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
+PINNED = {"Q", "STB", "X", "VMID", "EN"}
+# Tracks of these pairs keep one free track between them, against their coupling.
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB")}
 
 
 class Drawing:
@@ -183,7 +192,8 @@ class Slice:
 
     def sizes(self):
         # tracks each channel needs, so that every slice can share one set of band heights
-        return [(len(c["lower"]), len(c["upper"])) for c in self.plan([(0, 0)] * (len(self.bands) + 1))[1]]
+        return [(used_tracks(list(c["lower"])), used_tracks(list(c["upper"])))
+                for c in self.plan([(0, 0)] * (len(self.bands) + 1))[1]]
 
     # strips and gates of every band, before anything is placed
     def measure(self):
@@ -239,6 +249,14 @@ class Slice:
                         falling.append((net, part["x"] + (finger[0] + finger[2]) / 2))
             channel = self.channel(y, rising, falling, sizes[len(channels)])
             channels.append(channel)
+
+            # wells on different nets keep the kit's n-well and buried-layer spacing
+            bottom = channel["end"] + (0.6 if "tap" in band else 0.0)
+            if channels[1:] and band["well"] and previous["well"] and band["well"] != previous["well"]:
+                delta = max(0.0, previous["top"] + WELL_GAP - bottom)
+                channel["upper"] = {net: ty + delta for net, ty in channel["upper"].items()}
+                channel["end"] += delta
+            previous = band
             if "tap" in band:
                 base = channel["end"] + 0.6
                 band["base"], band["bottom"], band["top"] = base, base, base + 1.0
@@ -290,11 +308,17 @@ class Slice:
                 right = band["parts"][-1]["right"] + 0.18
                 d.box("pSD", left, base - GATE_DROP - 0.25, right, base + band["height"] + 0.3)
 
-        # wells: one rectangle a well net, the full slice width so that neighbours merge
-        for well in ("NW", "VDD"):
-            inside = [b for b in bands if b["well"] == well]
-            if inside:
-                d.box("NWell", 0, min(b["bottom"] for b in inside) - 0.4, SLICE_WIDTH, max(b["top"] for b in inside) + 0.4)
+        # wells: one rectangle for each run of bands on one well net, the full slice width so
+        # that neighbouring slices merge
+        runs = []
+        for band in bands:
+            if band["well"] and runs and runs[-1][0] == band["well"] and runs[-1][-1] is previous:
+                runs[-1].append(band)
+            elif band["well"]:
+                runs.append([band["well"], band])
+            previous = band
+        for well, *inside in runs:
+            d.box("NWell", 0, inside[0]["bottom"] - 0.4, SLICE_WIDTH, inside[-1]["top"] + 0.4)
 
         # channels: Metal2 drops onto Metal3 tracks
         tracks = []
@@ -317,17 +341,18 @@ class Slice:
         by_net = {}
         for track in tracks:
             by_net.setdefault(track[0], []).append(track)
-        self.riser_span = {}
         for net, joined in by_net.items():
-            if len(joined) < 2 and net not in self.risers:
-                continue
-            if net not in self.risers:
+            if len(joined) > 1 and net not in self.risers:
                 raise SystemExit(f"layout: net {net} of {self.cell.name} has {len(joined)} tracks and no riser")
-            x = self.risers[net]
+        self.riser_span = {}
+        for name, x in self.risers.items():
+            joined = by_net.get(name.split(".")[0], [])
+            if not joined or len(joined) < 2 and name not in ON_BUS and name not in PINNED:
+                continue
             for track in joined:
                 track[2], track[3] = min(track[2], x), max(track[3], x)
                 d.square("Via3", x, track[1], HALF)
-            self.riser_span[net] = [min(t[1] for t in joined), max(t[1] for t in joined)]
+            self.riser_span[name] = [min(t[1] for t in joined), max(t[1] for t in joined)]
         for net, ty, left, right in tracks:
             if right - left < 0.45:
                 middle = (left + right) / 2
@@ -344,16 +369,16 @@ class Slice:
         upper = sorted(unique(net for net, _ in falling), key=track_rank)
         channel = {"lower": {}, "upper": {}, "rising": rising, "falling": []}
         ty = y
-        for net in lower:
-            ty += TRACK_PITCH
+        for net, previous in zip(lower, [None] + lower):
+            ty += TRACK_PITCH * (2 if (previous, net) in APART else 1)
             channel["lower"][net] = ty
-        ty += TRACK_PITCH * (size[0] - len(lower))
+        ty += TRACK_PITCH * (size[0] - used_tracks(lower))
         if size[0] or lower:
             ty += 0.5
-        for net in upper:
-            ty += TRACK_PITCH
+        for net, previous in zip(upper, [None] + upper):
+            ty += TRACK_PITCH * (2 if (previous, net) in APART else 1)
             channel["upper"][net] = ty
-        ty += TRACK_PITCH * (size[1] - len(upper))
+        ty += TRACK_PITCH * (size[1] - used_tracks(upper))
         channel["end"] = ty
         return channel
 
@@ -361,8 +386,9 @@ class Slice:
         # risers up to their bus line or to the given height
         d = self.draw
         bottom = min(low for low, _ in self.riser_span.values())
-        for net, (low, high) in self.riser_span.items():
-            x = self.risers[net]
+        for name, (low, high) in self.riser_span.items():
+            x = self.risers[name]
+            net = name.split(".")[0]
             top = high
 
             # Supplies and NW run the full height, so that the inputs' risers beside them see
@@ -387,6 +413,10 @@ def unique(items):
         if item not in seen:
             seen.append(item)
     return seen
+
+
+def used_tracks(nets):
+    return len(nets) + sum(1 for pair in zip(nets, nets[1:]) if pair in APART)
 
 
 def snap(value):
