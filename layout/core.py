@@ -21,6 +21,7 @@ SLICE_WIDTH = 16.0
 GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
 RISER_PITCH = 0.6
+RISER_START = 0.8
 GATE_DROP = 0.75
 WELL_GAP = 3.4
 BUS_PITCH = 0.9
@@ -39,14 +40,17 @@ def group(kind, w, l, sd, gates):
 
 
 def ab_pair(kind, w, l, side_a, side_b):
-    # cross-coupled pair in the order A B B A A B B A, four fingers a device
+    # cross-coupled pair in the order A B B A B A A B, four fingers a device: one centroid for
+    # both, and the mirror image of the row swaps A and B, so each side's wiring is the other's
+    # reflection
     (tail_a, out_a, gate_a), (tail_b, out_b, gate_b) = side_a, side_b
     return [
         group(kind, w, l, [tail_a, out_a], [gate_a]),
-        group(kind, w, l, [tail_b, out_b, tail_b], [gate_b, gate_b]),
-        group(kind, w, l, [tail_a, out_a, tail_a], [gate_a, gate_a]),
-        group(kind, w, l, [tail_b, out_b, tail_b], [gate_b, gate_b]),
+        group(kind, w, l, [out_b, tail_b, out_b], [gate_b, gate_b]),
         group(kind, w, l, [out_a, tail_a], [gate_a]),
+        group(kind, w, l, [tail_b, out_b], [gate_b]),
+        group(kind, w, l, [out_a, tail_a, out_a], [gate_a, gate_a]),
+        group(kind, w, l, [out_b, tail_b], [gate_b]),
     ]
 
 
@@ -68,6 +72,7 @@ LATCH = [
     ]),
     ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
     ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
+    ("tap", "VSS", "ptap1"),
     ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
@@ -77,8 +82,6 @@ LATCH = [
         group("nmos", 0.3, 0.13, ["DA", "VSS", "DB"], ["OA", "OB"]),
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
     ]),
-    ("tap", "VSS", "ptap1"),
-    ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "plogic", [
         group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
         group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
@@ -87,6 +90,7 @@ LATCH = [
         group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
         group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
     ], "VDD"),
+    ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
     ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
@@ -104,11 +108,11 @@ REPLICA = [
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
     ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
     ("mos", "nquad2", []),
+    ("tap", "VSS", "ptap1"),
     ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
     ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
-    ("tap", "VSS", "ptap1"),
-    ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "plogic", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
+    ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
     ("mos", "pquad1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
     ("mos", "pquad2", [], "NW"),
@@ -123,11 +127,11 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
 # Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
 # sit between the two supplies. The two sides of the latch mirror each other about a second
-# VSS riser between OA and OB, so every side-A net has the same neighbours as its side-B twin
-# and no strobe net runs beside an output. A name with a suffix is one more riser of its net.
-LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "NW", "STB",
-                "STBB", "STBD", "PT", "NT",
-                "Q", "S", "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", "SB", "QB"]
+# VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
+# and length as its side-B twin. A name with a suffix is one more riser of its net.
+LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "STB", "NW",
+                "PA", "DA", "NA", "OA", "VSS.2", "OB", "NB", "DB", "PB",
+                "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
 # about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
@@ -136,7 +140,7 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
                "NB", "PB", "HB", "DB", "RM", "SB", "QB"]
 
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
-REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", None, "PT", "NT", "PA", "NA"]
+REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", None, "ENB", "PT", "NT", "PA", "NA"]
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
@@ -187,7 +191,7 @@ class Slice:
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.bands = bands
-        self.risers = {net: 0.5 + RISER_PITCH * index for index, net in enumerate(risers) if net}
+        self.risers = {net: RISER_START + RISER_PITCH * index for index, net in enumerate(risers) if net}
         self.bands_measured = self.measure()
 
     def sizes(self):
