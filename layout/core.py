@@ -62,20 +62,18 @@ def quad_row(kind, w, tail, left, right, gates):
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
 # n-well a band sits in. Every band that OA and OB reach lies between the two cross-coupled
 # pairs, so the outputs stay short. The shorting switches sit between mirrored neighbours,
-# with the strobe inverters at the far end. Both logic bands keep room for about four more
-# small devices.
+# with the strobe inverters at the far end. The tail bands keep room for about four more
+# small devices each.
 LATCH = [
     ("tap", "VSS", "ptap1"),
-    ("mos", "ntail", [
-        group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8),
-        group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
-    ]),
+    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
     ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
     ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
     ("tap", "VSS", "ptap1"),
     ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
+        group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
         group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
         group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
@@ -84,6 +82,7 @@ LATCH = [
     ]),
     ("mos", "plogic", [
         group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
+        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
         group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
         group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
         group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"]),
@@ -95,10 +94,7 @@ LATCH = [
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
     ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
     ("tap", "NW", "ntap1", "NW"),
-    ("mos", "ptail", [
-        group("pmos", 0.5, 0.13, ["VDD", "PT"] * 4 + ["VDD"], ["STBB"] * 8),
-        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
-    ], "VDD"),
+    ("mos", "ptail", [group("pmos", 0.5, 0.13, ["VDD", "PT"] * 4 + ["VDD"], ["STBB"] * 8)], "VDD"),
     ("tap", "VDD", "ntap1", "VDD"),
 ]
 
@@ -130,7 +126,7 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
 LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "STB", "NW",
-                "PA", "DA", "NA", "OA", "VSS.2", "OB", "NB", "DB", "PB",
+                "PA", "DA", "NA", "OA", "VSS.2", "OB", "NB", "DB", "PB", "NW.2",
                 "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
@@ -141,11 +137,13 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
 
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
 REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", None, "ENB", "PT", "NT", "PA", "NA"]
+
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
 APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB")}
+ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN"}
 
 
 class Drawing:
@@ -196,8 +194,7 @@ class Slice:
 
     def sizes(self):
         # tracks each channel needs, so that every slice can share one set of band heights
-        return [(used_tracks(list(c["lower"])), used_tracks(list(c["upper"])))
-                for c in self.plan([(0, 0)] * (len(self.bands) + 1))[1]]
+        return [c["rows"] for c in self.plan([(0, 0)] * (len(self.bands) + 1))[1]]
 
     # strips and gates of every band, before anything is placed
     def measure(self):
@@ -351,7 +348,8 @@ class Slice:
         self.riser_span = {}
         for name, x in self.risers.items():
             joined = by_net.get(name.split(".")[0], [])
-            if not joined or len(joined) < 2 and name not in ON_BUS and name not in PINNED:
+            base = name.split(".")[0]
+            if not joined or len(joined) < 2 and base not in ON_BUS and base not in PINNED:
                 continue
             for track in joined:
                 track[2], track[3] = min(track[2], x), max(track[3], x)
@@ -369,22 +367,47 @@ class Slice:
 
     def channel(self, y, rising, falling, size):
         # lower tracks take the strips below, upper tracks the gates above
-        lower = sorted(unique(net for net, _, _ in rising), key=track_rank)
-        upper = sorted(unique(net for net, _ in falling), key=track_rank)
-        channel = {"lower": {}, "upper": {}, "rising": rising, "falling": []}
-        ty = y
-        for net, previous in zip(lower, [None] + lower):
-            ty += TRACK_PITCH * (2 if (previous, net) in APART else 1)
-            channel["lower"][net] = ty
-        ty += TRACK_PITCH * (size[0] - used_tracks(lower))
-        if size[0] or lower:
+        lower = self.rows([(net, x) for net, x, _ in rising])
+        upper = self.rows(falling)
+        channel = {"lower": {}, "upper": {}, "rising": rising, "falling": [], "rows": (lower[1], upper[1])}
+        for net, row in lower[0].items():
+            channel["lower"][net] = y + TRACK_PITCH * (row + 1)
+        ty = y + TRACK_PITCH * max(size[0], lower[1])
+        if size[0] or lower[1]:
             ty += 0.5
-        for net, previous in zip(upper, [None] + upper):
-            ty += TRACK_PITCH * (2 if (previous, net) in APART else 1)
-            channel["upper"][net] = ty
-        ty += TRACK_PITCH * (size[1] - used_tracks(upper))
-        channel["end"] = ty
+        for net, row in upper[0].items():
+            channel["upper"][net] = ty + TRACK_PITCH * (row + 1)
+        channel["end"] = ty + TRACK_PITCH * max(size[1], upper[1])
         return channel
+
+    def rows(self, terminals):
+        # Nets take rows in track order. A quiet net may share a row with others whose span,
+        # riser included, it does not overlap; the latch's differential nets keep rows of their
+        # own, so their neighbours stay mirrored.
+        spans = {}
+        for net, x in terminals:
+            spans.setdefault(net, []).append(x)
+            for name, riser in self.risers.items():
+                if name.split(".")[0] == net:
+                    spans[net].append(riser)
+        placed, rows = {}, []
+        for net in sorted(spans, key=track_rank):
+            low, high = min(spans[net]) - 0.5, max(spans[net]) + 0.5
+            previous = rows[-1]["nets"][-1] if rows else None
+            free = [index for index, row in enumerate(rows)
+                    if net not in ALONE and not row["alone"]
+                    and all(high < a or low > b for a, b in row["spans"])]
+            if free:
+                index = free[0]
+            else:
+                if (previous, net) in APART:
+                    rows.append({"nets": [None], "spans": [], "alone": True})
+                rows.append({"nets": [], "spans": [], "alone": net in ALONE})
+                index = len(rows) - 1
+            rows[index]["nets"].append(net)
+            rows[index]["spans"].append((low, high))
+            placed[net] = index
+        return placed, len(rows)
 
     def finish(self, bus_y, reach):
         # risers up to their bus line or to the given height
@@ -417,10 +440,6 @@ def unique(items):
         if item not in seen:
             seen.append(item)
     return seen
-
-
-def used_tracks(nets):
-    return len(nets) + sum(1 for pair in zip(nets, nets[1:]) if pair in APART)
 
 
 def snap(value):
