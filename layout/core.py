@@ -62,8 +62,8 @@ def quad_row(kind, w, tail, left, right, gates):
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
 # n-well a band sits in. Every band that OA and OB reach lies between the two cross-coupled
 # pairs, so the outputs stay short. The shorting switches sit between mirrored neighbours,
-# with the strobe inverters at the far end. The tail bands keep room for about four more
-# small devices each.
+# with the strobe inverters at the far end. The tail bands keep room for about eight more
+# small devices each, plogic for three and nlogic for one.
 LATCH = [
     ("tap", "VSS", "ptap1"),
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
@@ -138,11 +138,13 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
 REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", None, "ENB", "PT", "NT", "PA", "NA"]
 
+# nets on the Metal5 bus, risers that run the slice's full height, and risers that end in a pin
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
 APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB")}
+# nets that never share a track row
 ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN"}
 
 
