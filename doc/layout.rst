@@ -155,6 +155,60 @@ VMID, EN, X     Metal4, top of the replica's risers
 Checks
 ------
 
-All figures below are from the extracted layout of the commit that adds this section.
+The figures below come from the extracted layout of this script, unless a line says
+schematic. You make the GDS with ``make gds`` and check it with the kit's deck as follows
+(density off, as signoff runs it on a cell that is not a finished tile).
 
-DRC_AND_LVS_TABLE
+.. code-block:: sh
+
+   python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --path=build/gds/core.gds --topcell=core --run_dir=build/drc/core --no_density --mp=1
+
+==============================================  ================================================
+check (command)                                 result
+==============================================  ================================================
+kit DRC deck, run_drc.py as above               no violations, 37 s on one core
+``signoff extract signoff/core.toml``           layout matches design/core.sp, 587 fingers
+``signoff run signoff/core.toml -j 2``: drc     pass, 284 s
+``signoff run signoff/core.toml -j 2``: lvs     pass
+``signoff run signoff/core.toml -j 2``: pex     pass, core.wiring_fF = 2078, core.area_um2 = 12049
+``signoff run signoff/core.toml -j 2``: spec    error, decision_time over 5 ns (table below)
+==============================================  ================================================
+
+The decision row runs at 1.14 V and 0 C with 10 mV of overdrive, on the extracted core
+(``signoff run signoff/core.toml -j 2``).
+
+========  =================  =================
+corner    vcm = 0.45 V (ns)  vcm = 0.75 V (ns)
+========  =================  =================
+tt        9.25               8.63
+ss_cold   13.26              12.52
+ff_hot    6.80               7.03
+fs_cold   8.64               no value
+sf_hot    9.98               10.07
+========  =================  =================
+
+At fs_cold and 0.75 V the run stops at its operating point with 'timestep too small'. The same
+deck on the schematic gives 2.33 ns at tt and 0.75 V (``signoff sim signoff/core.toml
+decision --corner tt --schematic --at vcm=0.75``).
+
+The latch thresholds that the same runs print are wider than on the schematic and shifted
+towards negative inputs. At tt and 0.75 V:
+
+======  ====================  ====================
+latch   schematic (mV)        extracted (mV)
+======  ====================  ====================
+0       -231.8                -351.8
+1       -167.0                -275.0
+2       -102.2                -198.2
+3       -35.4                 -99.4
+4       35.4                  17.4
+5       102.2                 120.2
+6       167.0                 207.0
+======  ====================  ====================
+
+Both come from the wiring. Summed from build/extracted/core.spice, each latch carries about
+26 fF of wiring on OA and on OB, 15 to 17 fF on S and SB and 14 to 20 fF on the strobe nets,
+against no wiring in the schematic. INP and INN carry 250 and 242 fF, STB 156 fF and NW
+321 fF, where design/core.sp had estimated 26, 26, 26 and 130 fF. The side-A and side-B
+nets of a latch differ by 2 to 5 % after the mirrored wiring.

@@ -135,6 +135,7 @@ list, signoff/pending, which CI prints.
 | doc/column.rst | compute cell, column law, line budget and sequencer |
 | doc/comparator.rst | latch, replica, core and the comparator benches |
 | doc/loop.rst | ladder, OTA and the body-control loop |
+| doc/layout.rst | the drawn core: floorplan, wells, ties, matching and its checks |
 
 ## Use
 
@@ -142,4 +143,5 @@ list, signoff/pending, which CI prints.
 |---|---|
 | `make test` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit at typical, printing the 24 codes |
+| `make gds` | draws the comparator core into build/gds/core.gds |
 | `signoff sim signoff/nikread.toml BENCH --corner tt` | one bench at one corner |
