@@ -212,3 +212,13 @@ Both come from the wiring. Summed from build/extracted/core.spice, each latch ca
 against no wiring in the schematic. INP and INN carry 250 and 242 fF, STB 156 fF and NW
 321 fF, where design/core.sp had estimated 26, 26, 26 and 130 fF. The side-A and side-B
 nets of a latch differ by 2 to 5 % after the mirrored wiring.
+
+Two scratch runs of the tt, 0.75 V deck of that signoff run separate the causes. They ran
+ngspice directly on a copy of the run folder, with the extracted capacitors edited. With each
+capacitor averaged with its side-swapped twin (OA with OB, INP with INN, T_j with T_(7-j) and
+so on) the thresholds are exactly symmetric (-313.8, -243.0, -164.2, -53.4 mV and their
+negatives) and the decision takes 7.73 ns. With the averaged capacitors also halved they are
+-291.8, -229.0, -150.2 and -51.4 mV, and the decision takes 4.78 ns. The 2 to 5 % side
+difference therefore makes the whole offset of about -40 mV, while the amount of wiring
+widens the thresholds and slows the decision. The decision row needs several times less
+wiring on the latch's inner nodes than this band floorplan gives.

@@ -484,11 +484,7 @@ def main(path):
         bus_y[net] = height - 0.6 - BUS_PITCH * index
     tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "STB": height, "Q": height - 0.3,
             "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
-    lows = {"RP": bus_y["T7"], "RN": bus_y["T7"]}
     for piece in (latch, replica):
-        for net, low in lows.items():
-            if net in piece.riser_span:
-                piece.riser_span[net][0] = min(piece.riser_span[net][0], low)
         piece.finish(bus_y, tops)
 
     core = layout.create_cell("core")
@@ -516,9 +512,8 @@ def main(path):
     for net in BUS:
         half = WIDE.get(net, 0.36) / 2
         d.box("Metal5", 0, bus_y[net] - half, width, bus_y[net] + half)
-        name = net.split(".")[0]
         if "." not in net:
-            d.label("Metal5", name, 0.3, bus_y[net])
+            d.label("Metal5", net, 0.3, bus_y[net])
 
     # strobe tree: three levels of equal branches down to every slice
     stb_x = latch.risers["STB"]
