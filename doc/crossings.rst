@@ -1,0 +1,203 @@
+Crossings of process, supply and passives
+=========================================
+
+The five locked corners pair slow transistors with a cold, low supply and worst-case (wcs)
+rhigh and cap_cmim, and fast transistors with a hot, high supply and best-case (bcs) passives.
+The specification's range (1.14 to 1.26 V, 0 to 85 C) also allows the crossings of those
+pairs, where a block can behave in ways no locked corner shows. Each block's shortest bench is
+run once at four such corners, by hand and outside CI, and the results are kept here.
+
+Crossing corners
+----------------
+
+==============  ========  =======  =====  ================  =====================================
+corner          MOS       VDD (V)  T (C)  rhigh, cap_cmim   crossing
+==============  ========  =======  =====  ================  =====================================
+ff_hot_low      ff        1.14     85     bcs               fast and hot at low supply
+ss_cold_high    ss        1.26     0      wcs               slow and cold at high supply
+ff_hot_wcs      ff        1.26     85     wcs               slow passives with fast transistors
+ss_cold_bcs     ss        1.14     0      bcs               fast passives with slow transistors
+==============  ========  =======  =====  ================  =====================================
+
+The corners are defined in crossings/crossings.toml, which includes signoff/nikread.toml, so
+that every bench, row and simulator setting is the project's own. The file lies outside
+signoff/, so ``make test`` and CI never run it, and the locked files are not touched.
+
+Running a crossing
+------------------
+
+You run one bench at all four crossings from the project root, one ngspice at a time:
+
+    signoff sim crossings/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ff_hot_wcs,ss_cold_bcs --samples 0 -j 1 --out build/crossings/BENCH
+
+Run ``make build/logic/encoder.vvp`` once before the column bench. signoff prints each row's
+verdict at the corners given. Three rows of the project hold a power budget at tt only
+(seq_power, ladder_current, ota_current), and signoff prints them as missed wherever a crossing
+exceeds that budget. This is not a miss of a limit. ``--samples 0`` leaves out the rows with
+mismatch samples (whole_corners, offset_sigma).
+
+A row that sets its own conditions with ``at`` keeps them at a crossing corner. The decision
+bench therefore runs at 1.14 V and 0 C everywhere, and its crossing is the process and the
+passives only. Its runs at ff_hot_low and ss_cold_high are exactly the conditions of the
+locked ff_hot and ss_cold runs. The well bench runs at 85 C everywhere, and offset at 0.6 V of
+common mode.
+
+For the supply crossings alone, ``signoff sim signoff/nikread.toml BENCH --corner ff_hot --at
+vdd=1.14`` does the same as ff_hot_low. The loop figures below equal those made that way in
+Reference ladder and body-control loop (Runs). The passive crossings need corners of their own,
+because ``--at`` cannot change a model section.
+
+You should check that a run used the intended conditions. Its deck,
+build/crossings/BENCH/spec/BENCH/CORNER/run.sp, begins with the condition line (for example
+``* run at ss, 1.26 V, 0 C, res wcs, cap wcs, hbt wcs``), followed by the .lib lines for
+cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib, ``.temp`` and ``.param vdd``. These lines were
+read in the run.sp of every run below, and each matched its corner and the bench's ``at``.
+
+Results
+-------
+
+Every figure is from the schematic (estimated wire loads, no mismatch), made by the command
+above with BENCH as named in each table, on commit d3a0d69, whose circuits and benches are those
+of commit 28e122a. A limit is the row's, and "tt only" marks a row that holds its budget at the
+typical corner alone.
+
+.. table:: Sequencer and column (seq)
+
+   ============  =========  ============  ==========  ==========  =============  ========
+   corner        drv_edges  phase_errors  gap_min_ns  gap_max_ns  plate_step_mv  power_uw
+   ============  =========  ============  ==========  ==========  =============  ========
+   limit         2          0             115 min     135 max     1 max          0.8 tt only
+   ff_hot_low    2          0             124.9       125.1       0.0042         0.81
+   ss_cold_high  2          0             124.9       125.1       0.0027         0.80
+   ff_hot_wcs    2          0             124.9       125.1       0.0041         1.08
+   ss_cold_bcs   2          0             124.9       125.2       0.0025         0.62
+   ============  =========  ============  ==========  ==========  =============  ========
+
+The sequencer keeps its phases at every crossing. It draws the most at ff_hot_wcs (1.08 uW). Its
+0.8 uW budget holds at tt only.
+
+.. table:: Loop gain (loop)
+
+   ============  ===========  ==========  ============  ==========  ==========
+   corner        fbb_v (V)    x_error_mv  loop gain dB  unity kHz   pm_deg
+   ============  ===========  ==========  ============  ==========  ==========
+   limit         0.02...0.33  -5...5      --            --          50 min
+   ff_hot_low    0.197        -0.07       38.1          141         84.3
+   ss_cold_high  0.118        0.04        45.4          72.7        97.8
+   ff_hot_wcs    0.154        0.11        41.7          105         93.2
+   ss_cold_bcs   0.152        0.02        43.6          105         90.9
+   ============  ===========  ==========  ============  ==========  ==========
+
+The loop regulates at all four crossings. The decision bench, which runs at 1.14 V and 0 C,
+printed 0.316 V of forward bias at ff_hot_low and ff_hot_wcs, which is the lower clamp
+(13/18 of 1.14 V). Three more loop runs at 0 C confirm it:
+
+====================  =================================================  =========  ==========  ============  =========  ======
+condition             options added to the command                       fbb_v (V)  x_error_mv  loop gain dB  unity kHz  pm_deg
+====================  =================================================  =========  ==========  ============  =========  ======
+ff, 1.14 V, 0 C, bcs  ``--corner ff_hot_low --at temp=0``                0.316      -1.97       -36.8         none       none
+ff, 1.14 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0 --at vdd=1.14``  0.317      -2.51       -45.1         none       none
+ff, 1.26 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0``                0.295      -0.23       39.8          79.8       81.5
+====================  =================================================  =========  ==========  ============  =========  ======
+
+Fast transistors at 0 C and 1.14 V put the loop on its clamp with either passive corner, with
+no unity crossing and so no phase margin. This is the condition at which the decision row runs the ff_hot corner, and it
+lies inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the
+regulation row (-1.97 against 5 mV) still pass there, so no row holds this case yet.
+
+.. table:: Start-up (loopstart)
+
+   ============  ===========  =========  =========  ============  ==========
+   corner        t_settle_us  t_taps_us  t_vmid_us  i_ladder_ua   i_ota_ua
+   ============  ===========  =========  =========  ============  ==========
+   limit         20 max       10 max     --         1.5 tt only   1.2 tt only
+   ff_hot_low    5.10         2.52       1.71       2.07          1.61
+   ss_cold_high  2.91         1.82       4.14       1.11          0.86
+   ff_hot_wcs    9.88         5.83       3.41       1.39          1.14
+   ss_cold_bcs   6.24         3.76       2.07       1.67          1.22
+   ============  ===========  =========  =========  ============  ==========
+
+Start-up is slowest at ff_hot_wcs, where the wcs rhigh and cap_cmim give the ladder and the
+OTA their longest time constants, but stays within both rows. The supply currents exceed the
+typical budgets at the low-ohmic bcs corners, as they do at ff_hot.
+
+.. table:: Well current at 85 C (well)
+
+   ============  ==========  =========  =======
+   corner        i_well_na   fbb_v (V)  decided
+   ============  ==========  =========  =======
+   limit         100 max     --         7
+   ff_hot_low    1.88        0.197      7
+   ss_cold_high  0.077       0.040      7
+   ff_hot_wcs    0.79        0.154      7
+   ss_cold_bcs   0.10        0.085      7
+   ============  ==========  =========  =======
+
+At ss_cold_high the well bench runs slow transistors at 1.26 V and 85 C, and the loop settles
+at 0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
+
+.. table:: Decision time at 1.14 V and 0 C (decision)
+
+   ============  ===================  ===================
+   corner        t_decide_ns, 0.45 V  t_decide_ns, 0.75 V
+   ============  ===================  ===================
+   limit         5 max                5 max
+   ff_hot_low    2.48                 1.93
+   ss_cold_high  4.44                 3.39
+   ff_hot_wcs    2.48                 1.93
+   ss_cold_bcs   stopped              stopped
+   ============  ===================  ===================
+
+At ss_cold_bcs both runs stopped with 'timestep too small' (node "en"), at 37.5 us (0.45 V)
+and 39.1 us (0.75 V), so the row has no figure there. 37.5 us is where the search pauses in a
+reset phase and steps the input, and 39.1 us is a strobe's rising edge. It is the stop that
+Design notes (Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The edges timed
+before the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0
+to 3, 0.75 V). The same corner with wcs passives (ss_cold_high) finishes. The passives barely
+move the decision at ff, where bcs and wcs give the same times to 0.01 ns.
+
+.. table:: Systematic offset at 0.6 V (offset)
+
+   ============  =================  =========================================
+   corner        max_abs_offset_mv  offsets of latches 0 to 6 (mV)
+   ============  =================  =========================================
+   limit         30 max             --
+   ff_hot_low    5.5                4.5, 5.5, 3.5, 1.5, -1.5, -3.5, -4.5
+   ss_cold_high  32.5 (missed)      -32.5, -20.5, -10.5, -5.5, 5.5, 10.5, 21.5
+   ff_hot_wcs    17.5               -17.5, -11.5, -7.5, -2.5, 3.5, 8.5, 12.5
+   ss_cold_bcs   10.5               10.5, 10.5, 8.5, 4.5, -2.5, -5.5, -10.5
+   ============  =================  =========================================
+
+The offset row is missed at ss_cold_high, by latch 0. The offsets grow with the tap difference
+and change sign with the supply. At 1.26 V each threshold lies beyond its tap difference (10 to
+16 % at ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at
+ff_hot_low, 5 to 15 % at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds the inputs at 0.6 V while the taps
+centre on VDD / 2 (0.63 V at 1.26 V), so the common-mode dependence of the latch is the likely
+cause. No run has tested that yet.
+
+.. table:: Whole circuit, 24 patterns (column)
+
+   ============  ===========  ==================  ===========  =======  =================
+   corner        code_errors  max_code_error_lsb  power_uw     kick_mv  LP at (16, 0) (V)
+   ============  ===========  ==================  ===========  =======  =================
+   limit         0 tt only    1 max               12 tt only   --       --
+   ff_hot_low    5            1                   9.04         2.92     1.239
+   ss_cold_high  7            1                   6.75         9.06     1.401
+   ============  ===========  ==================  ===========  =======  =================
+
+Both runs finish, and every code is within 1 LSB, which meets the whole_corners limit for a run
+without mismatch. The exact-code row holds at tt only, but the wrong codes show where the margin
+is thin. Every wrong code lies one step toward zero, at low density: (2, 0), (0, 2), (3, 0),
+(0, 3) and (0, 4) at both corners, and (4, 1) and (1, 4) as well at ss_cold_high. These
+patterns hold the lines' common mode at 0.46 to 0.58 V. The same line difference is coded
+correctly at a higher common mode: at ss_cold_high (3, 1) gives +2 from 136 mV at 0.555 V,
+while (2, 0) gives +1 from 136 mV at 0.514 V. The thresholds therefore move out as the common
+mode falls, which is the latches' common-mode dependence that cm_shift_outer holds for the
+outer taps. The code of each pattern was printed
+by running the project's post script again on each record::
+
+    SIGNOFF_DIR=build/crossings/column/spec/column/CORNER SIGNOFF_VDD=VDD python3 -m nikread.column
+
+At ss_cold_high sixteen cells at +1 lift LP to 1.401 V, 11 % above the 1.26 V supply, against
+about 5 % at tt. The run codes that pattern correctly. The stress on the refresh switch and the
+latch inputs at that voltage was not checked.
