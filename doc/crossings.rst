@@ -26,7 +26,7 @@ signoff/, so ``make test`` and CI never run it, and the locked files are not tou
 Running a crossing
 ------------------
 
-You run one bench at all four crossings from the project root, one ngspice at a time:
+You run one bench at all four crossings from the project root, one ngspice at a time::
 
     signoff sim crossings/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ff_hot_wcs,ss_cold_bcs --samples 0 -j 1 --out build/crossings/BENCH
 
@@ -57,11 +57,13 @@ Results
 -------
 
 Every figure is from the schematic (estimated wire loads, no mismatch), made by the command
-above with BENCH as named in each table, on commit d3a0d69, whose circuits and benches are those
-of commit 28e122a. A limit is the row's, and "tt only" marks a row that holds its budget at the
-typical corner alone.
+above with BENCH as named in each table's title. The runs used the circuits and benches of
+commit 28e122a and the corners of commit d3a0d69. A limit marked "locked" is a row of the
+specification, and the others are the project's own rows in signoff/nikread.toml. "tt only"
+marks a row that holds its budget at the typical corner alone, so a crossing above it misses no
+limit.
 
-.. table:: Sequencer and column (seq)
+.. table:: Sequencer driving the column (BENCH seq, schematic)
 
    ============  =========  ============  ==========  ==========  =============  ========
    corner        drv_edges  phase_errors  gap_min_ns  gap_max_ns  plate_step_mv  power_uw
@@ -76,12 +78,29 @@ typical corner alone.
 The sequencer keeps its phases at every crossing. It draws the most at ff_hot_wcs (1.08 uW). Its
 0.8 uW budget holds at tt only.
 
-.. table:: Loop gain (loop)
+.. table:: Column law (BENCH colgain, schematic)
+
+   ============  =======  ================  =======  ========  ========  =============
+   corner        unit_mv  gain_error_pct    cm_0_v   cm_16_v   lp_max_v  cell_power_uw
+   ============  =======  ================  =======  ========  ========  =============
+   limit         --       -3.5...3.5        --       --        --        0.12 tt only
+   ff_hot_low    59.61    -1.96             0.428    0.718     1.228     0.151
+   ss_cold_high  74.32    +10.60 (missed)   0.472    0.824     1.417     0.215
+   ff_hot_wcs    67.53    +0.49             0.473    0.801     1.371     0.221
+   ss_cold_bcs   66.65    +9.61 (missed)    0.427    0.742     1.274     0.146
+   ============  =======  ================  =======  ========  ========  =============
+
+The colgain bench was run as well, because it holds the column's unit of sum against the
+ladder's step, a ratio that the passive crossings could move. The column-gain row is missed at
+both slow, cold crossings, by about as much as the +10.6 % at ss_cold in the pending list. The
+passives move the error by about 1 % and the supply not at all.
+
+.. table:: Loop gain (BENCH loop, schematic)
 
    ============  ===========  ==========  ============  ==========  ==========
    corner        fbb_v (V)    x_error_mv  loop gain dB  unity kHz   pm_deg
    ============  ===========  ==========  ============  ==========  ==========
-   limit         0.02...0.33  -5...5      --            --          50 min
+   limit         0.02...0.33  -5...5      --            --          50 min, locked
    ff_hot_low    0.197        -0.07       38.1          141         84.3
    ss_cold_high  0.118        0.04        45.4          72.7        97.8
    ff_hot_wcs    0.154        0.11        41.7          105         93.2
@@ -101,16 +120,17 @@ ff, 1.26 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0``                0.295  
 ====================  =================================================  =========  ==========  ============  =========  ======
 
 Fast transistors at 0 C and 1.14 V put the loop on its clamp with either passive corner, with
-no unity crossing and so no phase margin. This is the condition at which the decision row runs the ff_hot corner, and it
-lies inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the
+no unity crossing and so no phase margin. This is the condition at which the decision row runs
+the ff_hot corner, and it lies inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the
 regulation row (-1.97 against 5 mV) still pass there, so no row holds this case yet.
 
-.. table:: Start-up (loopstart)
+.. table:: Start-up (BENCH loopstart, schematic)
 
    ============  ===========  =========  =========  ============  ==========
    corner        t_settle_us  t_taps_us  t_vmid_us  i_ladder_ua   i_ota_ua
    ============  ===========  =========  =========  ============  ==========
-   limit         20 max       10 max     --         1.5 tt only   1.2 tt only
+   limit         20 max,      10 max     --         1.5 tt only   1.2 tt only
+                 locked
    ff_hot_low    5.10         2.52       1.71       2.07          1.61
    ss_cold_high  2.91         1.82       4.14       1.11          0.86
    ff_hot_wcs    9.88         5.83       3.41       1.39          1.14
@@ -121,12 +141,13 @@ Start-up is slowest at ff_hot_wcs, where the wcs rhigh and cap_cmim give the lad
 OTA their longest time constants, but stays within both rows. The supply currents exceed the
 typical budgets at the low-ohmic bcs corners, as they do at ff_hot.
 
-.. table:: Well current at 85 C (well)
+.. table:: Well current at 85 C (BENCH well, schematic)
 
    ============  ==========  =========  =======
    corner        i_well_na   fbb_v (V)  decided
    ============  ==========  =========  =======
-   limit         100 max     --         7
+   limit         100 max,    --         7
+                 locked
    ff_hot_low    1.88        0.197      7
    ss_cold_high  0.077       0.040      7
    ff_hot_wcs    0.79        0.154      7
@@ -136,12 +157,12 @@ typical budgets at the low-ohmic bcs corners, as they do at ff_hot.
 At ss_cold_high the well bench runs slow transistors at 1.26 V and 85 C, and the loop settles
 at 0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
 
-.. table:: Decision time at 1.14 V and 0 C (decision)
+.. table:: Decision time at 1.14 V and 0 C (BENCH decision, schematic)
 
    ============  ===================  ===================
    corner        t_decide_ns, 0.45 V  t_decide_ns, 0.75 V
    ============  ===================  ===================
-   limit         5 max                5 max
+   limit         5 max, locked        5 max, locked
    ff_hot_low    2.48                 1.93
    ss_cold_high  4.44                 3.39
    ff_hot_wcs    2.48                 1.93
@@ -151,17 +172,17 @@ at 0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
 At ss_cold_bcs both runs stopped with 'timestep too small' (node "en"), at 37.5 us (0.45 V)
 and 39.1 us (0.75 V), so the row has no figure there. 37.5 us is where the search pauses in a
 reset phase and steps the input, and 39.1 us is a strobe's rising edge. It is the stop that
-Design notes (Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The edges timed
-before the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0
-to 3, 0.75 V). The same corner with wcs passives (ss_cold_high) finishes. The passives barely
+Design notes (Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The
+edges timed before the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0
+to 3, 0.75 V). The same process with wcs passives (ss_cold_high) finishes. The passives barely
 move the decision at ff, where bcs and wcs give the same times to 0.01 ns.
 
-.. table:: Systematic offset at 0.6 V (offset)
+.. table:: Systematic offset at 0.6 V (BENCH offset, schematic)
 
    ============  =================  =========================================
    corner        max_abs_offset_mv  offsets of latches 0 to 6 (mV)
    ============  =================  =========================================
-   limit         30 max             --
+   limit         30 max, locked     --
    ff_hot_low    5.5                4.5, 5.5, 3.5, 1.5, -1.5, -3.5, -4.5
    ss_cold_high  32.5 (missed)      -32.5, -20.5, -10.5, -5.5, 5.5, 10.5, 21.5
    ff_hot_wcs    17.5               -17.5, -11.5, -7.5, -2.5, 3.5, 8.5, 12.5
@@ -171,30 +192,32 @@ move the decision at ff, where bcs and wcs give the same times to 0.01 ns.
 The offset row is missed at ss_cold_high, by latch 0. The offsets grow with the tap difference
 and change sign with the supply. At 1.26 V each threshold lies beyond its tap difference (10 to
 16 % at ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at
-ff_hot_low, 5 to 15 % at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds the inputs at 0.6 V while the taps
-centre on VDD / 2 (0.63 V at 1.26 V), so the common-mode dependence of the latch is the likely
-cause. No run has tested that yet.
+ff_hot_low, 5 to 15 % at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds
+the inputs at 0.6 V while the taps centre on VDD / 2 (0.63 V at 1.26 V and 0.57 V at 1.14 V), so
+the latch's common-mode dependence is the likely cause. No run has tested that yet.
 
-.. table:: Whole circuit, 24 patterns (column)
+.. table:: Whole circuit, 24 patterns (BENCH column, schematic)
 
    ============  ===========  ==================  ===========  =======  =================
    corner        code_errors  max_code_error_lsb  power_uw     kick_mv  LP at (16, 0) (V)
    ============  ===========  ==================  ===========  =======  =================
-   limit         0 tt only    1 max               12 tt only   --       --
+   limit         0 tt only,   1 max, locked       12 tt only,  --       --
+                 locked                           locked
    ff_hot_low    5            1                   9.04         2.92     1.239
    ss_cold_high  7            1                   6.75         9.06     1.401
    ============  ===========  ==================  ===========  =======  =================
 
 Both runs finish, and every code is within 1 LSB, which meets the whole_corners limit for a run
-without mismatch. The exact-code row holds at tt only, but the wrong codes show where the margin
+without mismatch. At ss_cold all five mismatch runs of this bench stopped with 'timestep too
+small' in the last full run (pending list), while ss_cold_high, at 1.26 V, finishes. The exact-code row holds at tt only, but the wrong codes show where the margin
 is thin. Every wrong code lies one step toward zero, at low density: (2, 0), (0, 2), (3, 0),
 (0, 3) and (0, 4) at both corners, and (4, 1) and (1, 4) as well at ss_cold_high. These
 patterns hold the lines' common mode at 0.46 to 0.58 V. The same line difference is coded
 correctly at a higher common mode: at ss_cold_high (3, 1) gives +2 from 136 mV at 0.555 V,
 while (2, 0) gives +1 from 136 mV at 0.514 V. The thresholds therefore move out as the common
 mode falls, which is the latches' common-mode dependence that cm_shift_outer holds for the
-outer taps. The code of each pattern was printed
-by running the project's post script again on each record::
+outer taps. The code of each pattern was printed by running the project's post script again on
+each record::
 
     SIGNOFF_DIR=build/crossings/column/spec/column/CORNER SIGNOFF_VDD=VDD python3 -m nikread.column
 
