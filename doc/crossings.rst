@@ -31,9 +31,9 @@ You run one bench at all four crossings from the project root, one ngspice at a 
     signoff sim crossings/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ff_hot_wcs,ss_cold_bcs --samples 0 -j 1 --out build/crossings/BENCH
 
 Run ``make build/logic/encoder.vvp`` once before the column bench. signoff prints each row's
-verdict at the corners given. Three rows of the project hold a power budget at tt only
-(seq_power, ladder_current, ota_current), and signoff prints them as missed wherever a crossing
-exceeds that budget. This is not a miss of a limit. ``--samples 0`` leaves out the rows with
+verdict at the corners given. Rows that hold at tt only (whole_typ, power and the
+blocks' power budgets) are printed as missed wherever a crossing exceeds them, which misses no
+limit. ``--samples 0`` leaves out the rows with
 mismatch samples (whole_corners, offset_sigma).
 
 A row that sets its own conditions with ``at`` keeps them at a crossing corner. The decision
@@ -205,9 +205,11 @@ the latch's common-mode dependence is the likely cause. No run has tested that y
                  locked                           locked
    ff_hot_low    5            1                   9.04         2.92     1.239
    ss_cold_high  7            1                   6.75         9.06     1.401
+   ff_hot_wcs    stopped      stopped             stopped      stopped  --
+   ss_cold_bcs   stopped      stopped             stopped      stopped  --
    ============  ===========  ==================  ===========  =======  =================
 
-Both runs finish, and every code is within 1 LSB, which meets the whole_corners limit for a run
+At the two supply crossings both runs finish, and every code is within 1 LSB, which meets the whole_corners limit for a run
 without mismatch. At ss_cold all five mismatch runs of this bench stopped with 'timestep too
 small' in the last full run (pending list), while ss_cold_high, at 1.26 V, finishes. The exact-code row holds at tt only, but the wrong codes show where the margin
 is thin. Every wrong code lies one step toward zero, at low density: (2, 0), (0, 2), (3, 0),
@@ -224,3 +226,18 @@ each record::
 At ss_cold_high sixteen cells at +1 lift LP to 1.401 V, 11 % above the 1.26 V supply, against
 about 5 % at tt. The run codes that pattern correctly. The stress on the refresh switch and the
 latch inputs at that voltage was not checked.
+
+The two passive crossings were run too, with ``--out build/crossings/column_passives``, and
+both stopped with 'timestep too small' (ngspice named no node), so no figure of the whole
+circuit exists there. ss_cold_bcs stopped at 9.000 us, at the clock edge that ends S0 of the
+ninth conversion, during the settling conversions before the first pattern. ff_hot_wcs stopped
+at 23.5 us, at the end of the strobe of pattern (1, 3), after ten of the 24 patterns. For
+comparison, the locked corners were run once each with the project's configuration::
+
+    signoff sim signoff/nikread.toml column --corner ff_hot --samples 0 -j 1 --out build/crossings/column_ff_hot
+    signoff sim signoff/nikread.toml column --corner ss_cold --samples 0 -j 1 --out build/crossings/column_ss_cold
+
+They stop at the same instants, ss_cold at 9.000 us and ff_hot at 23.5 us, so the passives do
+not cause either stop. The whole circuit stops with ss transistors at 1.14 V and 0 C and with ff
+transistors at 1.26 V and 85 C, and finishes at ss_cold_high and ff_hot_low, where only the
+supply differs.
