@@ -194,7 +194,16 @@ and change sign with the supply. At 1.26 V each threshold lies beyond its tap di
 16 % at ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at
 ff_hot_low, 5 to 15 % at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds
 the inputs at 0.6 V while the taps centre on VDD / 2 (0.63 V at 1.26 V and 0.57 V at 1.14 V), so
-the latch's common-mode dependence is the likely cause. No run has tested that yet.
+the latch's common-mode dependence is the likely cause. One run with the inputs at the taps'
+centre supports that::
+
+    signoff sim crossings/crossings.toml offset --corner ss_cold_high --at vcm=0.63 --samples 0 -j 1 --out build/crossings/offset_cm
+
+It stopped with 'timestep too small' (node "en") at 44.1 us, at a strobe's rising edge, so it
+gave no figure. The records that latches 0 to 4 completed before the stop, read with the
+project's threshold reader (``tap_threshold`` in nikread.comparator), give -10.5, -5.5, -2.5,
+1.5 and 0.5 mV, against -32.5, -20.5, -10.5, -5.5 and 5.5 mV at 0.6 V. The offset row itself is
+set at 0.6 V, so the miss at ss_cold_high stands.
 
 .. table:: Whole circuit, 24 patterns (BENCH column, schematic)
 
