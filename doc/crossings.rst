@@ -1,11 +1,11 @@
 Crossings of process, supply and passives
 =========================================
 
-The five locked corners pair slow transistors with a cold, low supply and worst-case (wcs)
-rhigh and cap_cmim, and fast transistors with a hot, high supply and best-case (bcs) passives.
-The specification's range (1.14 to 1.26 V, 0 to 85 C) also allows the crossings of those
-pairs, where a block can behave in ways no locked corner shows. Each block's shortest bench is
-run once at four such corners, by hand and outside CI, and the results are kept here.
+The five locked corners pair slow transistors with a cold, low supply and worst-case (wcs) rhigh
+and cap_cmim, and fast transistors with a hot, high supply and best-case (bcs) passives. The
+specification's range (1.14 to 1.26 V, 0 to 85 C) also allows the crossings of those pairs, where a
+block can behave in ways no locked corner shows. Each block's shortest bench is run once at four
+such corners, by hand and outside CI, and the results are kept here.
 
 Crossing corners
 ----------------
@@ -19,9 +19,9 @@ ff_hot_wcs      ff        1.26     85     wcs               slow passives with f
 ss_cold_bcs     ss        1.14     0      bcs               fast passives with slow transistors
 ==============  ========  =======  =====  ================  =====================================
 
-The corners are defined in crossings/crossings.toml, which includes signoff/nikread.toml, so
-that every bench, row and simulator setting is the project's own. The file lies outside
-signoff/, so ``make test`` and CI never run it, and the locked files are not touched.
+The corners are defined in crossings/crossings.toml, which includes signoff/nikread.toml, so that
+every bench, row and simulator setting is the project's own. The file lies outside signoff/, so
+``make test`` and CI never run it, and the locked files are not touched.
 
 Running a crossing
 ------------------
@@ -31,16 +31,14 @@ You run one bench at all four crossings from the project root, one ngspice at a 
     signoff sim crossings/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ff_hot_wcs,ss_cold_bcs --samples 0 -j 1 --out build/crossings/BENCH
 
 Run ``make build/logic/encoder.vvp`` once before the column bench. signoff prints each row's
-verdict at the corners given. Rows that hold at tt only (whole_typ, power and the
-blocks' power budgets) are printed as missed wherever a crossing exceeds them, which misses no
-limit. ``--samples 0`` leaves out the rows with
-mismatch samples (whole_corners, offset_sigma).
+verdict at the corners given. Rows that hold at tt only (whole_typ, power and the blocks' power
+budgets) are printed as missed wherever a crossing exceeds them, which misses no limit. ``--samples
+0`` leaves out the rows with mismatch samples (whole_corners, offset_sigma).
 
-A row that sets its own conditions with ``at`` keeps them at a crossing corner. The decision
-bench therefore runs at 1.14 V and 0 C everywhere, and its crossing is the process and the
-passives only. Its runs at ff_hot_low and ss_cold_high are exactly the conditions of the
-locked ff_hot and ss_cold runs. The well bench runs at 85 C everywhere, and offset at 0.6 V of
-common mode.
+A row that sets its own conditions with ``at`` keeps them at a crossing corner. The decision bench
+therefore runs at 1.14 V and 0 C everywhere, and its crossing is the process and the passives only.
+Its runs at ff_hot_low and ss_cold_high are exactly the conditions of the locked ff_hot and ss_cold
+runs. The well bench runs at 85 C everywhere, and offset at 0.6 V of common mode.
 
 For the supply crossings alone, ``signoff sim signoff/nikread.toml BENCH --corner ff_hot --at
 vdd=1.14`` does the same as ff_hot_low. The loop figures below equal those made that way in
@@ -48,20 +46,50 @@ Reference ladder and body-control loop (Runs). The passive crossings need corner
 because ``--at`` cannot change a model section.
 
 You should check that a run used the intended conditions. Its deck,
-build/crossings/BENCH/spec/BENCH/CORNER/run.sp, begins with the condition line (for example
-``* run at ss, 1.26 V, 0 C, res wcs, cap wcs, hbt wcs``), followed by the .lib lines for
-cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib, ``.temp`` and ``.param vdd``. These lines were
-read in the run.sp of every run below, and each matched its corner and the bench's ``at``.
+build/crossings/BENCH/spec/BENCH/CORNER/run.sp, begins with the condition line (for example ``* run
+at ss, 1.26 V, 0 C, res wcs, cap wcs, hbt wcs``), followed by the .lib lines for cornerMOSlv.lib,
+cornerRES.lib and cornerCAP.lib, ``.temp`` and ``.param vdd``. These lines were read in the run.sp
+of every run below, and each matched its corner and the bench's ``at``.
+
+A full set takes about 45 minutes on one core. The times below are the elapsed time of each
+``signoff sim`` call divided by its runs, on a machine shared with other jobs.
+
+=========  ====  ==========
+bench      runs  a run
+=========  ====  ==========
+loop       4     3.5 s
+loopstart  4     13 s
+well       4     13 s
+seq        4     25 s
+colgain    4     80 s
+decision   8     106 s
+offset     4     109 s
+column     2     7.2 min
+=========  ====  ==========
 
 Results
 -------
 
-Every figure is from the schematic (estimated wire loads, no mismatch), made by the command
-above with BENCH as named in each table's title. The runs used the circuits and benches of
-commit 28e122a and the corners of commit d3a0d69. A limit marked "locked" is a row of the
-specification, and the others are the project's own rows in signoff/nikread.toml. "tt only"
-marks a row that holds its budget at the typical corner alone, so a crossing above it misses no
-limit.
+Every figure is from the schematic (estimated wire loads, no mismatch), made by the command above
+with BENCH as named in each table's title. The runs used the circuits and benches of commit 28e122a
+and the corners of commit d3a0d69. A limit marked "locked" is a row of the specification, and the
+others are the project's own rows in signoff/nikread.toml. "tt only" marks a row that holds its
+budget at the typical corner alone, so a crossing above it misses no limit.
+
+The crossings stop or miss a row in the cases below. Every other row that applies at a crossing
+holds there.
+
+========  ===============  ===============================================  =================================
+bench     corner           result                                           row, limit
+========  ===============  ===============================================  =================================
+offset    ss_cold_high     missed, 32.5 mV at latch 0                       offset_systematic, 30 mV (locked)
+decision  ss_cold_bcs      stopped at 0.45 and 0.75 V, no figure            decision_time, 5 ns (locked)
+column    ff_hot_wcs       stopped at 23.5 us, as the locked ff_hot does    whole_corners, 1 LSB (locked)
+column    ss_cold_bcs      stopped at 9.000 us, as the locked ss_cold does  whole_corners, 1 LSB (locked)
+colgain   ss_cold_high     missed, +10.60 %                                 column_gain, 3.5 %
+colgain   ss_cold_bcs      missed, +9.61 %                                  column_gain, 3.5 %
+loop      ff, 1.14 V, 0 C  on the lower clamp, no phase margin              no row runs the loop there
+========  ===============  ===============================================  =================================
 
 .. table:: Sequencer driving the column (BENCH seq, schematic)
 
@@ -90,10 +118,10 @@ The sequencer keeps its phases at every crossing. It draws the most at ff_hot_wc
    ss_cold_bcs   66.65    +9.61 (missed)    0.427    0.742     1.274     0.146
    ============  =======  ================  =======  ========  ========  =============
 
-The colgain bench was run as well, because it holds the column's unit of sum against the
-ladder's step, a ratio that the passive crossings could move. The column-gain row is missed at
-both slow, cold crossings, by about as much as the +10.6 % at ss_cold in the pending list. The
-passives move the error by about 1 % and the supply not at all.
+The colgain bench was run as well, because it holds the column's unit of sum against the ladder's
+step, a ratio that the passive crossings could move. The column-gain row is missed at both slow,
+cold crossings, by about as much as the +10.6 % at ss_cold in the pending list. The passives move
+the error by about 1 % and the supply not at all.
 
 .. table:: Loop gain (BENCH loop, schematic)
 
@@ -107,9 +135,9 @@ passives move the error by about 1 % and the supply not at all.
    ss_cold_bcs   0.152        0.02        43.6          105         90.9
    ============  ===========  ==========  ============  ==========  ==========
 
-The loop regulates at all four crossings. The decision bench, which runs at 1.14 V and 0 C,
-printed 0.316 V of forward bias at ff_hot_low and ff_hot_wcs, which is the lower clamp
-(13/18 of 1.14 V). Three more loop runs at 0 C confirm it:
+The loop regulates at all four crossings. The decision bench, which runs at 1.14 V and 0 C, printed
+0.316 V of forward bias at ff_hot_low and ff_hot_wcs, which is the lower clamp (13/18 of 1.14 V).
+Loop runs at 0 C confirm it at 1.14 V, with either passive corner:
 
 ====================  =================================================  =========  ==========  ============  =========  ======
 condition             options added to the command                       fbb_v (V)  x_error_mv  loop gain dB  unity kHz  pm_deg
@@ -119,10 +147,10 @@ ff, 1.14 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0 --at vdd=1.14``  0.317  
 ff, 1.26 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0``                0.295      -0.23       39.8          79.8       81.5
 ====================  =================================================  =========  ==========  ============  =========  ======
 
-Fast transistors at 0 C and 1.14 V put the loop on its clamp with either passive corner, with
-no unity crossing and so no phase margin. This is the condition at which the decision row runs
-the ff_hot corner, and it lies inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the
-regulation row (-1.97 against 5 mV) still pass there, so no row holds this case yet.
+Fast transistors at 0 C and 1.14 V put the loop on its clamp, with no unity crossing and so no
+phase margin. This is the condition at which the decision row runs the ff_hot corner, and it lies
+inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the regulation
+row (-1.97 against 5 mV) still pass there, so no row holds this case yet.
 
 .. table:: Start-up (BENCH loopstart, schematic)
 
@@ -137,9 +165,9 @@ regulation row (-1.97 against 5 mV) still pass there, so no row holds this case 
    ss_cold_bcs   6.24         3.76       2.07       1.67          1.22
    ============  ===========  =========  =========  ============  ==========
 
-Start-up is slowest at ff_hot_wcs, where the wcs rhigh and cap_cmim give the ladder and the
-OTA their longest time constants, but stays within both rows. The supply currents exceed the
-typical budgets at the low-ohmic bcs corners, as they do at ff_hot.
+Start-up is slowest at ff_hot_wcs, where the wcs rhigh and cap_cmim give the ladder and the OTA
+their longest time constants, but stays within both rows. The supply currents exceed the typical
+budgets at the low-ohmic bcs corners, as they do at ff_hot.
 
 .. table:: Well current at 85 C (BENCH well, schematic)
 
@@ -154,8 +182,8 @@ typical budgets at the low-ohmic bcs corners, as they do at ff_hot.
    ss_cold_bcs   0.10        0.085      7
    ============  ==========  =========  =======
 
-At ss_cold_high the well bench runs slow transistors at 1.26 V and 85 C, and the loop settles
-at 0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
+At ss_cold_high the well bench runs slow transistors at 1.26 V and 85 C, and the loop settles at
+0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
 
 .. table:: Decision time at 1.14 V and 0 C (BENCH decision, schematic)
 
@@ -169,13 +197,13 @@ at 0.040 V of forward bias, 20 mV from the lower limit of the forward-bias row.
    ss_cold_bcs   stopped              stopped
    ============  ===================  ===================
 
-At ss_cold_bcs both runs stopped with 'timestep too small' (node "en"), at 37.5 us (0.45 V)
-and 39.1 us (0.75 V), so the row has no figure there. 37.5 us is where the search pauses in a
-reset phase and steps the input, and 39.1 us is a strobe's rising edge. It is the stop that
-Design notes (Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The
-edges timed before the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0
-to 3, 0.75 V). The same process with wcs passives (ss_cold_high) finishes. The passives barely
-move the decision at ff, where bcs and wcs give the same times to 0.01 ns.
+At ss_cold_bcs both runs stopped with 'timestep too small' (node "en"), at 37.5 us (0.45 V) and
+39.1 us (0.75 V), so the row has no figure there. 37.5 us is where the search pauses in a reset
+phase and steps the input, and 39.1 us is a strobe's rising edge. It is the stop that Design notes
+(Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The edges timed before
+the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0 to 3, 0.75
+V). The same process with wcs passives (ss_cold_high) finishes. The passives barely move the
+decision at ff, where bcs and wcs give the same times to 0.01 ns.
 
 .. table:: Systematic offset at 0.6 V (BENCH offset, schematic)
 
@@ -189,21 +217,20 @@ move the decision at ff, where bcs and wcs give the same times to 0.01 ns.
    ss_cold_bcs   10.5               10.5, 10.5, 8.5, 4.5, -2.5, -5.5, -10.5
    ============  =================  =========================================
 
-The offset row is missed at ss_cold_high, by latch 0. The offsets grow with the tap difference
-and change sign with the supply. At 1.26 V each threshold lies beyond its tap difference (10 to
-16 % at ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at
-ff_hot_low, 5 to 15 % at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds
-the inputs at 0.6 V while the taps centre on VDD / 2 (0.63 V at 1.26 V and 0.57 V at 1.14 V), so
-the latch's common-mode dependence is the likely cause. One run with the inputs at the taps'
-centre supports that::
+The offset row is missed at ss_cold_high, by latch 0. The offsets grow with the tap difference and
+change sign with the supply. At 1.26 V each threshold lies beyond its tap difference (10 to 16 % at
+ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at ff_hot_low, 5 to 15 %
+at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds the inputs at 0.6 V while
+the taps centre on VDD / 2 (0.63 V at 1.26 V and 0.57 V at 1.14 V), so the latch's common-mode
+dependence is the likely cause. One run with the inputs at the taps' centre supports that::
 
     signoff sim crossings/crossings.toml offset --corner ss_cold_high --at vcm=0.63 --samples 0 -j 1 --out build/crossings/offset_cm
 
-It stopped with 'timestep too small' (node "en") at 44.1 us, at a strobe's rising edge, so it
-gave no figure. The records that latches 0 to 4 completed before the stop, read with the
-project's threshold reader (``tap_threshold`` in nikread.comparator), give -10.5, -5.5, -2.5,
-1.5 and 0.5 mV, against -32.5, -20.5, -10.5, -5.5 and 5.5 mV at 0.6 V. The offset row itself is
-set at 0.6 V, so the miss at ss_cold_high stands.
+It stopped with 'timestep too small' (node "en") at 44.1 us, at a strobe's rising edge, so it gave
+no figure. The records that latches 0 to 4 completed before the stop, read with the project's
+threshold reader (``tap_threshold`` in nikread.comparator), give -10.5, -5.5, -2.5, 1.5 and 0.5 mV,
+against -32.5, -20.5, -10.5, -5.5 and 5.5 mV at 0.6 V. The offset row itself is set at 0.6 V, so
+the miss at ss_cold_high stands.
 
 .. table:: Whole circuit, 24 patterns (BENCH column, schematic)
 
@@ -218,30 +245,29 @@ set at 0.6 V, so the miss at ss_cold_high stands.
    ss_cold_bcs   stopped      stopped             stopped      stopped  --
    ============  ===========  ==================  ===========  =======  =================
 
-At the two supply crossings both runs finish, and every code is within 1 LSB, which meets the whole_corners limit for a run
-without mismatch. At ss_cold all five mismatch runs of this bench stopped with 'timestep too
-small' in the last full run (pending list), while ss_cold_high, at 1.26 V, finishes. The exact-code row holds at tt only, but the wrong codes show where the margin
-is thin. Every wrong code lies one step toward zero, at low density: (2, 0), (0, 2), (3, 0),
-(0, 3) and (0, 4) at both corners, and (4, 1) and (1, 4) as well at ss_cold_high. These
-patterns hold the lines' common mode at 0.46 to 0.58 V. The same line difference is coded
-correctly at a higher common mode: at ss_cold_high (3, 1) gives +2 from 136 mV at 0.555 V,
-while (2, 0) gives +1 from 136 mV at 0.514 V. The thresholds therefore move out as the common
-mode falls, which is the latches' common-mode dependence that cm_shift_outer holds for the
-outer taps. The code of each pattern was printed by running the project's post script again on
-each record::
+At the two supply crossings both runs finish, and every code is within 1 LSB, which meets the
+whole_corners limit for a run without mismatch. The exact-code row holds at tt only, but the wrong
+codes show where the margin is thin. Every wrong code lies one step toward zero, at low density:
+(2, 0), (0, 2), (3, 0), (0, 3) and (0, 4) at both corners, and (4, 1) and (1, 4) as well at
+ss_cold_high. These patterns hold the lines' common mode at 0.46 to 0.58 V. The same line
+difference is coded correctly at a higher common mode: at ss_cold_high (3, 1) gives +2 from 136 mV
+at 0.555 V, while (2, 0) gives +1 from 136 mV at 0.514 V. The thresholds therefore move out as the
+common mode falls, which is the latches' common-mode dependence that cm_shift_outer holds for the
+outer taps. The code of each pattern was printed by running the project's post script again on each
+record::
 
     SIGNOFF_DIR=build/crossings/column/spec/column/CORNER SIGNOFF_VDD=VDD python3 -m nikread.column
 
-At ss_cold_high sixteen cells at +1 lift LP to 1.401 V, 11 % above the 1.26 V supply, against
-about 5 % at tt. The run codes that pattern correctly. The stress on the refresh switch and the
-latch inputs at that voltage was not checked.
+At ss_cold_high sixteen cells at +1 lift LP to 1.401 V, 11 % above the 1.26 V supply, against about
+5 % at tt. The run codes that pattern correctly. The stress on the refresh switch and the latch
+inputs at that voltage was not checked.
 
-The two passive crossings were run too, with ``--out build/crossings/column_passives``, and
-both stopped with 'timestep too small' (ngspice named no node), so no figure of the whole
-circuit exists there. ss_cold_bcs stopped at 9.000 us, at the clock edge that ends S0 of the
-ninth conversion, during the settling conversions before the first pattern. ff_hot_wcs stopped
-at 23.5 us, at the end of the strobe of pattern (1, 3), after ten of the 24 patterns. For
-comparison, the locked corners were run once each with the project's configuration::
+The two passive crossings were run too, with ``--out build/crossings/column_passives``, and both
+stopped with 'timestep too small' (ngspice named no node), so no figure of the whole circuit exists
+there. ss_cold_bcs stopped at 9.000 us, at the clock edge that ends S0 of the ninth conversion,
+during the settling conversions before the first pattern. ff_hot_wcs stopped at 23.5 us, at the end
+of the strobe of pattern (1, 3), after ten of the 24 patterns. For comparison, the locked corners
+were run once each with the project's configuration::
 
     signoff sim signoff/nikread.toml column --corner ff_hot --samples 0 -j 1 --out build/crossings/column_ff_hot
     signoff sim signoff/nikread.toml column --corner ss_cold --samples 0 -j 1 --out build/crossings/column_ss_cold
