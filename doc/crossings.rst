@@ -32,27 +32,29 @@ You run one bench at all four crossings from the project root, one ngspice at a 
 
 Run ``make build/logic/encoder.vvp`` once before the column bench. signoff prints each row's
 verdict at the corners given. Rows that hold at tt only (whole_typ, power and the blocks' power
-budgets) are printed as missed wherever a crossing exceeds them, which misses no limit. ``--samples
-0`` leaves out the rows with mismatch samples (whole_corners, offset_sigma).
+budgets) are printed as missed wherever a crossing exceeds them, which misses no limit.
+``--samples 0`` leaves out the rows with mismatch samples (whole_corners, offset_sigma).
 
 A row that sets its own conditions with ``at`` keeps them at a crossing corner. The decision bench
 therefore runs at 1.14 V and 0 C everywhere, and its crossing is the process and the passives only.
 Its runs at ff_hot_low and ss_cold_high are exactly the conditions of the locked ff_hot and ss_cold
 runs. The well bench runs at 85 C everywhere, and offset at 0.6 V of common mode.
 
-For the supply crossings alone, ``signoff sim signoff/nikread.toml BENCH --corner ff_hot --at
-vdd=1.14`` does the same as ff_hot_low. The loop figures below equal those made that way in
+For the supply crossings alone,
+``signoff sim signoff/nikread.toml BENCH --corner ff_hot --at vdd=1.14`` does the same as
+ff_hot_low. The loop figures below equal those made that way in
 Reference ladder and body-control loop (Runs). The passive crossings need corners of their own,
 because ``--at`` cannot change a model section.
 
 You should check that a run used the intended conditions. Its deck,
-build/crossings/BENCH/spec/BENCH/CORNER/run.sp, begins with the condition line (for example ``* run
-at ss, 1.26 V, 0 C, res wcs, cap wcs, hbt wcs``), followed by the .lib lines for cornerMOSlv.lib,
-cornerRES.lib and cornerCAP.lib, ``.temp`` and ``.param vdd``. These lines were read in the run.sp
-of every run below, and each matched its corner and the bench's ``at``.
+build/crossings/BENCH/spec/BENCH/CORNER/run.sp, begins with the condition line (for example
+``* run at ss, 1.26 V, 0 C, res wcs, cap wcs, hbt wcs``), followed by the .lib lines for
+cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib, ``.temp`` and ``.param vdd``. These lines were
+read in the run.sp of every run below, and each matched its corner and the bench's ``at``.
 
-A full set takes about 45 minutes on one core. The times below are the elapsed time of each
-``signoff sim`` call divided by its runs, on a machine shared with other jobs.
+The benches below, with the column at the two supply crossings, took about 45 minutes on one
+core. Each time is the elapsed time of one ``signoff sim`` call divided by its runs, on a machine
+shared with other jobs.
 
 =========  ====  ==========
 bench      runs  a run
