@@ -90,7 +90,7 @@ foreach tap 0 6
       set tr = "$&tread"
       stop when time = $tr
       if conv = 1
-        tran 10n 120u
+        tran 10n 120u 0 5n
       else
         resume
       end

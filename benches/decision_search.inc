@@ -77,7 +77,7 @@ foreach tap 0 1 2 3 4 5 6
     set ts = "$&tstart"
     stop when time = $tr
     if conv = 0
-      tran 10n 150u
+      tran 10n 150u 0 5n
     else
       resume
     end

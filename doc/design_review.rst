@@ -123,3 +123,82 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - The kick has its own budget line. The measured kick, not the 1 pF floor, sets each line's
        capacitance, which the kick scales as 1/Ctot.
      - Column bench kick_mv at the named patterns.
+   * - R15
+     - The latch parks by charge sharing. When the tails open, the PMOS side's nodes share
+       their channel charge with the shorted outputs, which settle near 1 V and follow the
+       input gates, so each decision starts on the NMOS quad alone and the outer threshold
+       moves by 136 mV over 0.45 to 0.75 V at tt.
+     - Fails cm_shift_outer by about five times.
+     - Fifteen third-cut attempts (a park set at VMID by devices, holds on every internal
+       node, pairs sized against the quads) are recorded in the comparator document. None
+       improved the common-mode shift and the offset sigma together while keeping the
+       decision time, so the first cut stays released and cm_shift_outer stays pending with
+       its figures.
+     - cmshift at five corners; each attempt's cmshift, sigma and decision runs in the
+       comparator document.
+   * - R16
+     - Holding the quad drains at the rails (second cut) starts the quads in triode, so the
+       cross-coupled pair's mismatch is not divided by the quads' gain and the sigma doubles.
+     - Trades offset_sigma for cm_shift_outer.
+     - The sigma was split by device group: the NMOS quad and the NMOS pair set it, and the
+       PMOS quad takes no part in the first cut's decision. Every set-park attempt raised the
+       NMOS pair's share to about 30 mV. offset_sigma stays pending with the first cut's
+       figure.
+     - sigma (30 samples) by device group and per attempt, comparator document.
+   * - R17
+     - Runs that stop with 'timestep too small' give no figure, and two cmshift runs that
+       lost their figure were search misses, not stops.
+     - Three binding rows unjudged.
+     - The offset and cmshift benches leave the first strobe unread and move their bracket
+       out until it closes. Each threshold bench writes a stop and a miss to separate files
+       and says which it found, and the decision bench prints the same. Holding every
+       internal node of the reset core did not remove the stops. A 5 ns largest time step
+       lets the decision and cmshift runs finish, and the design notes give its effect on
+       the figures. The column bench keeps its 10 ns step, and its stops stay pending.
+     - decision, cmshift and offset at five corners; column runs that stop stay listed on the
+       pending list.
+   * - R18
+     - A slice that draws every PMOS in one n-well shorts NW to VDD, so the loop loses its
+       authority while every schematic bench passes.
+     - The technique dies in layout.
+     - The drawn core has one NW strip, tied by its own ntap row to NW only, and two VDD
+       wells 2.6 um from it. LVS compares the bodies.
+     - core.toml: DRC and LVS of the drawn core.
+   * - R19
+     - Extraction, the finished runs, sigma on the whole core and core.toml's decision row
+       push CI past its time aim.
+     - Misses the CI aim.
+     - Each bench's CPU time a run is kept in the design notes. The column bench keeps its
+       10 ns step. The extracted decision row of core.toml is the largest new cost.
+     - Run times in the design notes; ci-clean time.
+   * - R20
+     - Benches that place a latch or the replica directly break once the drawn core becomes
+       the leaf.
+     - offset_sigma unjudged or judged on the wrong view.
+     - sigma and replica_sweep place the whole core, and design/core.sp includes its latch
+       and replica. nikread.toml still lists latch and replica, because the extracted core
+       decides in 6.8 to 13.3 ns against 5 ns. That switch stays on the pending list.
+     - sigma and replica_sweep on the schematic core; core.toml decision on the extracted
+       core.
+   * - R21
+     - The threshold model cannot take its mismatch from another bench's run, and the
+       outer taps refer the pair's mismatch through g.
+     - Error budget passes falsely.
+     - The model bench makes its own fixed-seed draws. The model is not built yet.
+     - Pending (threshold model).
+   * - R22
+     - Decision time has no room for extraction.
+     - Fails decision_time once extracted.
+     - Decision time at all ten points joined the latch's release test. The first cut gives
+       1.9 to 4.4 ns on the schematic, and 6.8 to 13.3 ns on the drawn core, where about
+       26 fF of wiring on each latch output and a 2 to 5 % difference between the two sides
+       slow it. A more compact latch floorplan is needed. The row stays pending.
+     - decision at ten points, schematic (nikread.toml) and extracted (core.toml).
+   * - R23
+     - The 24 patterns left out 1 to 7 active cells, where codes of plus and minus 2 and 3
+       read one code nearer zero at tt.
+     - The main function fails at typical.
+     - The table now holds every code at the lowest density where it occurs, with its cells
+       spread, and the high-density cases of R13. The first-cut latch reads 5 of the 24
+       wrong at tt with it, so whole_typ stays pending, and the table is not narrowed again.
+     - tests/cases/patterns.csv and its generator; column bench at tt.
