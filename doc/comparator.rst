@@ -220,3 +220,148 @@ dropped from 60 and 70 conversions to 48 and 56, and the cmshift run from 103 s 
 transient step was raised from 10 ns to 50 ns in cmshift and offset, which changed the CPU time
 by under 10 %: the strobes, not the reset phases, set it. Every bench leaves its first strobe
 unread and starts the operating point with each latch's floating outputs near mid supply.
+
+Third cut: not released
+-----------------------
+
+The third cut was meant to park the outputs at a level that devices set, to give the reset
+core a defined DC state, and to keep a short interval in which the quads amplify on their
+drains before the cross-coupled pair closes. Fourteen attempts were run. None improves the
+common-mode shift and the offset sigma together while keeping the decision time, so the first
+cut stays released. Its rows cm_shift_outer, offset_sigma and decision_time stay pending with
+the first cut's figures.
+
+Each attempt was run in a scratch clone of the project, with design/latch.sp (and
+design/replica.sp where the pair changed) replaced. Where the latch took VMID as a port, the
+clone's core and sigma deck passed it on. All figures are from the schematic, with these
+commands from the clone's root:
+
+=============  ==========================================================================
+figure         command
+=============  ==========================================================================
+shift          ``signoff sim signoff/nikread.toml cmshift --corner C --samples 0``
+sigma          ``signoff sim signoff/nikread.toml sigma --corner C --samples 30 -j 3
+               --at vcm=0.6``
+decision       ``signoff sim signoff/nikread.toml decision --corner C --at vcm=0.45``
+               (1.14 V and 0 C at every process corner)
+replica        ``signoff sim signoff/nikread.toml replica_sweep --corner C --samples 0``
+=============  ==========================================================================
+
+Where the offset sigma comes from
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+To split the sigma by device group, the sigma run was repeated with the kit's ``mm_ok=0`` on
+every latch device outside the group, so that only the group (and the replica and OTA, which
+move NW) carries mismatch. Each figure is the sigma of 30 samples.
+
+=====================  ==============  ===========  ===========
+group                  first cut,      attempt A,   attempt C,
+                       ff_hot          tt           tt
+=====================  ==============  ===========  ===========
+NMOS quad              7.87 mV         6.59 mV      5.52 mV
+PMOS quad              0               0.76 mV      --
+NMOS pair              6.59 mV         30.8 mV      29.5 mV
+PMOS pair              3.22 mV         2.97 mV      3.53 mV
+park and hold devices  --              3.73 mV      --
+every device           10.49 mV        19.3 mV      18.3 mV
+=====================  ==============  ===========  ===========
+
+The first cut's 10.49 mV is the full run's figure from the pending list, not rerun. In A and
+C the NMOS pair alone gives a larger sigma than every device together, so the groups do not
+add in quadrature there. With mismatch on the PMOS quad alone, all 30 samples of the first
+cut gave the same offset (-2.25 mV). The PMOS quad takes no part in the decision, as the
+parking level of R15 predicts. The NMOS quad and the NMOS pair set the sigma. Their threshold mismatch is 4.4 and
+7.1 mV (3.9 mV um over the root of the area), against 1.1 and 1.7 mV for the PMOS quad and
+pair, so a decision shared with the PMOS side would lower the sigma by itself. Sizing alone
+does little: twice the NMOS pair's area (attempt H) gave 9.14 mV at tt and 10.1 mV at ff_hot.
+
+Attempts
+^^^^^^^^
+
+The device count is against the first cut. Figures are in mV (shift, sigma) and ns (decision
+at 0.45 V). A "stop" is a run that ended with 'timestep too small', in all but two cases at
+the first step of a strobe's rising edge (C5's decision run at ss_cold stopped at a falling
+edge, D1's at ff_hot 0.15 us after one). "op" is a failed operating point, "miss" a search
+whose decision changed twice, and "none" a decision run in which only latches 2 and 5 were
+timed (6.4 to 8.9 ns).
+
+===  ==========================================  ===================  =========  ===================
+#    change from the first cut                   shift tt, ss_cold,   sigma tt   decision tt,
+                                                 ff_hot                          ss_cold, ff_hot
+===  ==========================================  ===================  =========  ===================
+1st  released first cut (earlier runs, above     136, stop, miss      10.2       stop, 4.4, --
+     and in the pending list)
+A    outputs held at VMID by two transmission    83, 200, stop        19.3       2.83, 4.64, 2.11
+     gates (the shorting switch removed), quad
+     drains and tail nodes held at the opposite
+     rail; +8 devices, VMID a latch port
+B    outputs held at VMID only, the rest         72, --, --           --         --
+     floating; +2 devices
+C    as B, with PA, PB, PT, NA, NB and NT also   18, stop, 65         18.3       stop, 4.25, 2.04
+     held at VMID; +8 devices
+C1   as C, NMOS pair 2.4/0.5 um                  --                   7.57       --
+C2   as C, NMOS pair 1.2/1 um                    117, --, --          6.54       --
+C3   as C, pairs 1.2/1 and 6.4/1 um              35, 77, 40           8.81       stop, 10.67, 5.48
+C4   as C, pairs 2.4/0.5 and 6.4/0.5 um          74, --, --           6.19       --, none, --
+C5   as C, pairs 1.2/0.5 and 6.4/0.5 um          71, 77, stop         9.26 (29   stop, stop, stop
+                                                                      of 30)
+D0   second cut with the outputs and the pair    stop, --, --         --         --
+     sources held at VMID in reset; +14 devices
+D1   as D0, pairs 1.2/1 and 6.4/1 um             stop, 79, 29         8.17       stop, stop, stop
+E0   as C, with the sense-inverter headers and   11, 82, 63           18.0       stop, stop, 2.21
+     the SR stacks' middle nodes also held in
+     reset; +12 devices
+E1   as E0, pairs 0.8/0.5 and 4.4/0.5 um         --                   13.3       --
+G    as E0 without the NMOS pair (the NMOS quad  --                   --         --
+     drives OA and OB); +8 devices
+H    first cut with the NMOS pair 0.8/0.75 um    122, op, miss        9.14       stop, stop, stop
+H2   as H, NMOS quad 0.48/2.8 um                 117, --, --          --         --, 4.93, --
+===  ==========================================  ===================  =========  ===================
+
+The replica was scaled with each pair (one finger for four of a latch half). Its sweep gave
+fbb_needed_v 0.260 V at tt for C2, 0.238 V for C3 and 0.280 V for C4 (first cut 0.220 V), and
+the balance moved further from fs_cold (-141 to -51 mV for C3, -175 to -73 mV for C4, against
+-131 to -44 mV). In C1's sigma run every sample settled at 0.33 V of forward bias, on the
+clamp, and so did C3's shift run at ff_hot (0.34 V). With G the replica's X stayed 452 to
+108 mV below VMID at tt over the whole clamp, so the loop cannot balance it. H2 gave 8.21 mV
+of sigma at ff_hot (C3 9.35 mV, H 10.1 mV), but its replica needs
+0.020 V of forward bias at ff_hot, at the edge of the loop's 0.02 V floor, and it decides in
+4.93 ns at ss_cold.
+
+Findings
+^^^^^^^^
+
+A set park at VMID gives the flattest thresholds of any cut so far at tt (18 mV for C, 11 mV
+for E0), but not at the corners (63 to 82 mV at ss_cold and ff_hot). Its thresholds grow at
+both ends of the common-mode range, because the NMOS signal device nears cut-off at 0.45 V and
+the PMOS signal device at 0.75 V.
+
+The quads do not start from the level they are held at. A scratch transient of one latch of
+attempt C at ss_cold (fixed NW, ideal taps) shows PA falling from 0.57 to -0.4 V and NA rising
+from 0.57 to 0.97 V within 0.2 ns of the tails switching on, with or without the holds: the
+long quad channels form and draw their charge from the drains. The pair then turns on only
+once the drains come back to a threshold from the outputs (NA near 0.1 V at ss_cold). The NMOS
+quad is in triode by then, so the NMOS pair's mismatch reaches the input nearly undivided
+(attempts A and C). The first cut's park near 1 V (R15) comes from the same channel charge.
+
+A larger pair lowers the sigma (C1 to C5, D1) but slows the decision, because with the
+outputs at VMID the four-high stack is starved. At the replica's balance at tt (scratch
+operating point, NW at 0.22 V of forward bias) the pairs take 0.48 and 0.46 V and leave 0.12 V
+across the PMOS quad and 0.14 V across the NMOS quad. Four times the pair area (C3) gave 8.81 mV at tt and 9.35 mV at ff_hot, but 10.67 ns at
+ss_cold. Wider pairs at 0.5 um (C4, C5) also tip the decision towards the PMOS side, whose
+thresholds then grow at 0.75 V (71 to 77 mV).
+
+A defined DC state did not remove the stops. E0 holds every node of the latch in reset
+(core, sense-inverter headers, SR stacks) through a device that is on, and its decision runs
+at tt and ss_cold still stopped at a strobe's rising edge (46.1 and 67.1 us), as did C, C3 and
+C5. The stops are therefore not caused only by the floating reset core.
+
+Released cut
+^^^^^^^^^^^^
+
+The first cut stays released, unchanged except for the size reasons in its netlist. Run on the
+24-pattern table at tt (``signoff sim signoff/nikread.toml column --corner tt --samples 0``,
+schematic), it reads 5 of 24 patterns one code nearer zero, all at 2 to 4 active cells and a
+common mode of 0.49 to 0.53 V: (2, 0), (0, 2), (3, 0), (0, 3) and (0, 4). This is the outward
+spread of the thresholds at a low common mode (R23), so whole_typ fails with it. The run drew
+7.37 uW. whole_corners was not rerun.
