@@ -169,7 +169,49 @@ Search that missed its threshold
 Floating SR stack nodes
    In reset the node between each SR stack's data device and its strobe device has both
    devices off, and it sat at -0.17 V at ss_cold. Pulling it to VSS in reset did not remove
-   the column stop at ss_cold (scratch run), so the stop has another cause.
+   the column stop at ss_cold (scratch run). The third-cut attempt E0, which holds these
+   nodes, the sense-inverter headers and every node of the reset core, still stopped at
+   ss_cold, so a floating node is not the cause (comparator document, section Third cut).
+
+Stops at the first step of an edge
+   The decision run at tt and 0.45 V stopped at 46.1 us, and cmshift at ss_cold stopped too,
+   each at the first step of a strobe's rising edge. Clock edges of 0.5 ns, trapezoidal
+   integration and maxord=2 did not help the column run at ss_cold, which stopped at
+   9.000 us in each case. A largest time step of 5 ns instead of 10 ns let every one of
+   them finish. The decision and cmshift benches now give ``tran`` a 5 ns largest step (the
+   offset bench already ran with one). It is a simulator setting, and the figures of runs
+   that finished before did not move: decision at tt and 0.75 V gave 2.34 ns with either
+   step, and the tt run at 0.45 V gave 3.16 ns, as rshunt had given. cmshift at ss_cold
+   gives 175 mV.
+
+Whole circuit at ss_cold
+   With the same 5 ns step a scratch copy of the column run at ss_cold (no mismatch) ran
+   all 37 us for the first time: every code within 1 LSB, 8 of the 24 patterns one code
+   nearer zero, all at 2 to 5 active cells, and 5.1 uW. It took 1.7 times the time points of
+   the 10 ns run, and the column bench already takes most of CI's CPU time, so the bench
+   keeps its 10 ns step and whole_corners stays pending with its stops.
+
+Decision time on the drawn core
+   The first extracted run had thresholds offset by 180 to 480 mV, and some latches never
+   switched, because OA's riser ran beside STBD (9.2 fF against 0.3 fF on OB). Mirrored
+   risers and tracks, output bands between the pairs and the cross-coupled order
+   A B B A B A A B brought OA to 26 fF and the two sides within 2 to 5 %. The extracted core
+   still decides in 6.8 to 13.3 ns against 5 ns (``signoff run signoff/core.toml``). With
+   each extracted capacitor averaged with its twin on the other side the tt run took
+   7.73 ns, and with those capacitors also halved 4.78 ns (scratch runs), so the wiring on
+   the latch's inner nodes has to shrink several times. This stays open.
+
+Layout checks
+   A replica slice with other band heights than the latches made the full-width wells
+   overlap and shorted NW to VDD in LVS. Every slice now uses one set of band and channel
+   heights. Other first-pass DRC errors (NBL.b, NBL.c, NBL.d, M1.d, M4.d, an off-grid
+   Metal3 track and LU.a after a taller slice) were fixed in layout/core.py, which now snaps
+   every coordinate to 5 nm.
+
+Crossings
+   At the crossings of process, supply and passives (Crossings document) the systematic
+   offset reaches 32.5 mV with ss transistors at 0 C and 1.26 V, and ff transistors at 0 C
+   and 1.14 V rest the loop on its clamp. Both stay on the pending list.
 
 Run times
 ---------
