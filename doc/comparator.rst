@@ -221,15 +221,81 @@ transient step was raised from 10 ns to 50 ns in cmshift and offset, which chang
 by under 10 %: the strobes, not the reset phases, set it. Every bench leaves its first strobe
 unread and starts the operating point with each latch's floating outputs near mid supply.
 
-Third cut: not released
------------------------
+Third cut
+---------
 
 The third cut was meant to park the outputs at a level that devices set, to give the reset
 core a defined DC state, and to keep a short interval in which the quads amplify on their
-drains before the cross-coupled pair closes. Fourteen attempts were run. None improves the
-common-mode shift and the offset sigma together while keeping the decision time, so the first
-cut stays released. Its rows cm_shift_outer, offset_sigma and decision_time stay pending with
-the first cut's figures.
+drains before the cross-coupled pair closes. Fifteen attempts were run. None improves the
+common-mode shift and the offset sigma together while keeping the decision time and the loop,
+so no third cut is released and the first cut stays. Its rows cm_shift_outer, offset_sigma and
+decision_time stay pending with the first cut's figures, and whole_typ is now pending too
+(First cut on the 24-pattern table, below).
+
+The nearest candidate is attempt C, which parks the outputs and every node of the core at
+VMID in reset. VMID is the level at which the loop balances the replica, so both
+cross-coupled pairs start from the point the loop centres, and the park no longer follows the
+input gates. It needs VMID as a latch port and eight devices more than the first cut:
+
+==========  ======================  ==============================================
+device      size (um)               purpose
+==========  ======================  ==============================================
+XMSAN,      0.3/0.13 NMOS and PMOS  transmission gate, OA to VMID in reset
+XMSAP
+XMSBN,      0.3/0.13 NMOS and PMOS  transmission gate, OB to VMID in reset
+XMSBP
+XMHPT,      0.15/0.13 PMOS          PT, PA and PB to VMID in reset
+XMHPA,
+XMHPB
+XMHNT,      0.15/0.13 NMOS          NT, NA and NB to VMID in reset
+XMHNA,
+XMHNB
+==========  ======================  ==============================================
+
+The two transmission gates replace the first cut's shorting switch. Attempt C reads all 24
+patterns right at tt and brings the outer-tap shift at tt from 136 to 18 mV, but its offset
+sigma is 18.3 mV at tt, and it moves VMID at the hot corners. In reset the holds join the
+tails' drains to VMID, so the tails' leakage flows into VMID's divider (about 630 kOhm).
+Seven latches in reset, fed from VDD/2 through 630 kOhm, raised VMID by 39 mV at ff_hot
+(scratch operating point, 63 nA). The loop then rested on its clamp at ff_hot (fbb_v 0.348 V in
+the shift run, against 0.152 V in the first cut's replica sweep above), so loop_forward_bias
+and loop_regulation would fail there. At sf_hot three latches found no threshold in the
+decision run.
+
+Figures of attempt C
+^^^^^^^^^^^^^^^^^^^^
+
+Each figure is from the schematic, run in the scratch clone with the command given.
+
+=========  ==============================  ===============================================
+bench      corner, at                      figure
+=========  ==============================  ===============================================
+cmshift    tt, ss_cold, ff_hot,            outer_shift_mv 18, stop at 41.1 us, 65 (loop on
+           fs_cold, sf_hot                 its clamp), 25, stop at 39.1 us
+sigma      tt, ss_cold, ff_hot,            18.3, 22.8, 16.2, 23.1 and 13.8 mV (30 samples
+           fs_cold, sf_hot; vcm=0.6        each)
+decision   tt, ss_cold, ff_hot, fs_cold,   stop at 39.1 us, 4.25, 2.04, 2.76 ns; at sf_hot
+           sf_hot; vcm=0.45                latches 4 to 6 found no threshold within 512 mV
+decision   the same, vcm=0.75              3.11, 3.84, 2.70, 3.41 ns, stop at 61.1 us
+column     tt                              code_errors 0, power_uw 6.40, kick_mv 22.4
+column     ff_hot, sf_hot                  max_code_error_lsb 1 and 1 (one pattern each),
+                                           power_uw 10.7 and 8.14
+column     ss_cold, fs_cold                stop at 9.000 us
+offset     tt, vcm=0.6                     max_abs_offset_mv 23.5 (latch 0 -23.5, latch 6
+                                           +17.5; first cut 8.5)
+=========  ==============================  ===============================================
+
+The commands are ``signoff sim signoff/nikread.toml cmshift --corner C --samples 0``,
+``... sigma --corner C --samples 30 -j 1 --at vcm=0.6``, ``... decision --corner C --at
+vcm=V``, ``... column --corner C --samples 0`` (after ``make build/logic/encoder.vvp``) and
+``... offset --corner tt --samples 0 --at vcm=0.6``.
+
+The decision runs time every latch at 1.14 V and 0 C with the process of the named corner.
+The column runs at ss_cold and fs_cold stop at 9.000 us, during start-up at a clock edge, as
+the first cut's run at ss_cold does. At ff_hot and sf_hot one pattern reads one code off,
+within whole_corners' 1 LSB. whole_corners with its five mismatch samples a corner was not
+run. The column bench's kick_mv rose from 7.7 mV (first cut, tt) to 22.4 mV at tt and 26.3 mV
+at ff_hot. Its cause was not looked into.
 
 Each attempt was run in a scratch clone of the project, with design/latch.sp (and
 design/replica.sp where the pair changed) replaced. Where the latch took VMID as a port, the
@@ -331,10 +397,9 @@ of sigma at ff_hot (C3 9.35 mV, H 10.1 mV), but its replica needs
 Findings
 ^^^^^^^^
 
-A set park at VMID gives the flattest thresholds of any cut so far at tt (18 mV for C, 11 mV
-for E0), but not at the corners (63 to 82 mV at ss_cold and ff_hot). Its thresholds grow at
-both ends of the common-mode range, because the NMOS signal device nears cut-off at 0.45 V and
-the PMOS signal device at 0.75 V.
+A set park at VMID gives 11 to 18 mV of shift at tt (E0, C) but 63 to 82 mV at ss_cold and
+ff_hot. Its thresholds grow at both ends of the common-mode range, because the NMOS signal
+device nears cut-off at 0.45 V and the PMOS signal device at 0.75 V.
 
 The quads do not start from the level they are held at. A scratch transient of one latch of
 attempt C at ss_cold (fixed NW, ideal taps) shows PA falling from 0.57 to -0.4 V and NA rising
@@ -344,24 +409,24 @@ once the drains come back to a threshold from the outputs (NA near 0.1 V at ss_c
 quad is in triode by then, so the NMOS pair's mismatch reaches the input nearly undivided
 (attempts A and C). The first cut's park near 1 V (R15) comes from the same channel charge.
 
-A larger pair lowers the sigma (C1 to C5, D1) but slows the decision, because with the
-outputs at VMID the four-high stack is starved. At the replica's balance at tt (scratch
-operating point, NW at 0.22 V of forward bias) the pairs take 0.48 and 0.46 V and leave 0.12 V
-across the PMOS quad and 0.14 V across the NMOS quad. Four times the pair area (C3) gave 8.81 mV at tt and 9.35 mV at ff_hot, but 10.67 ns at
-ss_cold. Wider pairs at 0.5 um (C4, C5) also tip the decision towards the PMOS side, whose
-thresholds then grow at 0.75 V (71 to 77 mV).
+A larger pair lowers the sigma (C1 to C5, D1) but slows the decision, because with the outputs
+at VMID the four-high stack is starved. At the replica's balance at tt (scratch operating
+point, NW at 0.22 V of forward bias) the pairs take 0.48 and 0.46 V and leave 0.12 V across the
+PMOS quad and 0.14 V across the NMOS quad. Four times the pair area (C3) gave 8.81 mV at tt and
+9.35 mV at ff_hot, but 10.67 ns at ss_cold. Wider pairs at 0.5 um (C4, C5) also tip the
+decision towards the PMOS side, whose thresholds then grow at 0.75 V (71 to 77 mV).
 
-A defined DC state did not remove the stops. E0 holds every node of the latch in reset
-(core, sense-inverter headers, SR stacks) through a device that is on, and its decision runs
-at tt and ss_cold still stopped at a strobe's rising edge (46.1 and 67.1 us), as did C, C3 and
-C5. The stops are therefore not caused only by the floating reset core.
+A defined DC state did not remove the stops. E0 holds every node of the latch in reset (core,
+sense-inverter headers, SR stacks) through a device that is on, and its decision runs at tt and
+ss_cold still stopped at a strobe's rising edge (46.1 and 67.1 us), as did C, C3 and C5, and
+its column run at tt stopped at 33.25 us. The stops are therefore not caused only by the
+floating reset core.
 
-Released cut
-^^^^^^^^^^^^
+First cut on the 24-pattern table
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The first cut stays released, unchanged except for the size reasons in its netlist. Run on the
-24-pattern table at tt (``signoff sim signoff/nikread.toml column --corner tt --samples 0``,
-schematic), it reads 5 of 24 patterns one code nearer zero, all at 2 to 4 active cells and a
-common mode of 0.49 to 0.53 V: (2, 0), (0, 2), (3, 0), (0, 3) and (0, 4). This is the outward
-spread of the thresholds at a low common mode (R23), so whole_typ fails with it. The run drew
-7.37 uW. whole_corners was not rerun.
+Run on the 24-pattern table at tt (``signoff sim signoff/nikread.toml column --corner tt
+--samples 0``, schematic, first cut), the first cut reads 5 of 24 patterns one code nearer
+zero, all at 2 to 4 active cells and a common mode of 0.49 to 0.53 V: (2, 0), (0, 2), (3, 0),
+(0, 3) and (0, 4). This is the outward spread of its thresholds at a low common mode (R23).
+The same command on attempt C reads every pattern right.
