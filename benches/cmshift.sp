@@ -54,8 +54,12 @@ setplot const
 * it eight times. One transient runs all conversions: it pauses in each reset phase, reads the
 * SR outputs and sets the next input, which settles through the line's RC well before the
 * next strobe. The first strobe is left unread, because the operating point leaves the
-* latch outputs, which float in reset, at arbitrary levels. A transient that ends before its pause is written to stopped.txt and a bracket
-* that never brackets to missed.txt, so the post tells a simulator stop from a search miss.
+* latch outputs, which float in reset, at arbitrary levels. A transient that ends before its
+* pause is written to stopped.txt and a bracket that never closes to missed.txt, so the post
+* tells a simulator stop from a search miss.
+* The largest time step is 2.5 ns, because with 5 and 10 ns some runs stopped with 'timestep too
+* small' at a strobe edge. It is a simulator setting (design notes, Stops at the first step of
+* an edge).
 let conv = 1
 let stopped = 0
 foreach tap 0 6
@@ -90,7 +94,7 @@ foreach tap 0 6
       set tr = "$&tread"
       stop when time = $tr
       if conv = 1
-        tran 10n 120u 0 5n
+        tran 10n 120u 0 2.5n
       else
         resume
       end

@@ -37,6 +37,9 @@ let t_worst = 0
 * transient runs every conversion and pauses in each reset phase to read Q and set the input.
 * The first strobe is left unread, because the operating point leaves the latch outputs,
 * which float in reset, at arbitrary levels.
+* The largest time step is 5 ns, because with 10 ns three runs stopped with 'timestep too
+* small' at a strobe edge. It is a simulator setting (design notes, Stops at the first step of
+* an edge).
 let conv = 0
 let found = 0
 let stopped = 0

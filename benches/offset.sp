@@ -63,9 +63,12 @@ let vcm0 = op1.vcm_in
 * by 256 mV while both ends give one decision, then bisect it eight times, in one transient
 * that pauses in each reset phase to read the SR outputs and set the next input. The
 * first strobe is left unread, because the operating point leaves the latch outputs, which
-* float in reset, at arbitrary levels. A transient
-* that ends before its pause is written to stopped.txt and a bracket that never brackets to
-* missed.txt, so the post tells a simulator stop from a search miss.
+* float in reset, at arbitrary levels. A transient that ends before its pause is written to
+* stopped.txt and a bracket that never closes to missed.txt, so the post tells a simulator stop
+* from a search miss.
+* The largest time step is 2.5 ns, because with 5 ns some runs stopped with 'timestep too
+* small' at a strobe edge. It is a simulator setting (design notes, Stops at the first step of
+* an edge).
 let conv = 1
 let stopped = 0
 foreach tap 0 1 2 3 4 5 6
@@ -94,7 +97,7 @@ foreach tap 0 1 2 3 4 5 6
     set tr = "$&tread"
     stop when time = $tr
     if conv = 1
-      tran 5n 120u
+      tran 5n 120u 0 2.5n
     else
       resume
     end

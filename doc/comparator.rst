@@ -35,6 +35,10 @@ fs_cold   none          -131.4 mV        -44.0 mV          0.90 uA
 sf_hot    none          +42.2 mV         +126.8 mV         1.50 uA
 ========  ============  ===============  ================  ===========
 
+The current column came from the bench as it was then, with the replica alone. The bench now
+places the whole core with its latches in reset (so that it reads the drawn core once the core is
+the listed cell), and gives the same fbb_needed_v at tt (0.220 V) but no current.
+
 fs_cold needs more than 0.35 V and sf_hot less than 0 V, so the loop clamps at both skew
 corners. Three sizings were run through the same bench, with the replica changed in a scratch
 copy of the project:

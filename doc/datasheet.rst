@@ -7,10 +7,14 @@ two's-complement code at 1 MS/s. Seven four-input rail-to-rail dynamic latches c
 column lines against an rhigh ladder, and a replica half-latch with a two-stage Miller OTA
 biases the shared n-well of their PMOS quads.
 
-Every figure below is from the schematic (sg13_lv devices, estimated wire loads and junction
-areas, no layout), from ``signoff run signoff/nikread.toml`` on commit 3506d60 unless a line
-says otherwise. That commit holds the same circuits and benches as commit 9ad33f6, apart from
-the decision bench. Where a row is not met, the table says so.
+The offset and outer-tap shift figures come from ``signoff sim signoff/nikread.toml offset
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and the same for cmshift, with the
+benches' 2.5 ns largest step. Every other figure below comes from ``make test`` (``signoff run`` on signoff/core.toml and
+signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. Figures marked
+"extracted" come from the drawn core's extracted netlist (core.toml). All others come from the
+schematic (sg13_lv devices, junction areas, no wire loads inside the core), because nikread.toml
+still judges the comparator rows on the latch and replica schematics. Where a row is not met, the
+table says so.
 
 Operating conditions
 --------------------
@@ -37,15 +41,22 @@ ends each conversion.
 ==================================================  ===============  ===============  =======
 characteristic                                      typical (tt)     worst corner     limit
 ==================================================  ===============  ===============  =======
-patterns of 24 with a wrong code                    0                --               0
-largest code error, five corners, 5 mismatch        --               1 LSB where the  1 LSB
+patterns of 24 with a wrong code                    5 (missed),      --               0
+                                                    all at 2 to 4
+                                                    active cells
+largest code error, five corners, 5 mismatch        1 LSB            1 LSB where the  1 LSB
 samples each                                                         run finished;
-                                                                     8 of 25 runs
+                                                                     9 of 25 runs
                                                                      stopped (open)
-unit of sum at 0.6 V common mode                    63.7 mV          --               --
-line common mode, 0 and 16 active cells             0.450, 0.767 V   --               --
-power, mean of the 24 patterns                      8.13 uW          --               12 uW
+unit of sum at 0.6 V common mode                    66.5 mV          +11.6 % ss_cold  +-3.5 %
+                                                                     (missed)
+line common mode, 0 and 16 active cells             0.450, 0.769 V   --               --
+power, mean of the 24 patterns                      7.33 uW          --               12 uW
 ==================================================  ===============  ===============  =======
+
+The 24 patterns hold every code at the lowest density where it occurs. The first-cut latch reads
+(2, 0), (0, 2), (3, 0), (0, 3) and (0, 4) one code nearer zero, because its thresholds spread
+outwards at a low common mode. ``make run`` prints each code against its ideal code.
 
 Comparator
 ----------
@@ -53,17 +64,19 @@ Comparator
 ==================================================  ===============  ===============  =======
 characteristic                                      typical (tt)     worst corner     limit
 ==================================================  ===============  ===============  =======
-systematic offset, 0.6 V, worst tap, loop closed    8.5 mV           21.5 mV sf_hot   30 mV
-offset sigma, mid tap, 30 samples                   10.2 mV          10.49 mV ff_hot  10 mV
-                                                                     (missed)
-outer-tap shift, 0.45 to 0.75 V                     136 mV (missed)  not measured     25 mV
-decision time, 10 mV, 1.14 V, 0 C                   2.34 ns          4.44 ns ss_cold  5 ns
-                                                    (0.75 V)         (0.45 V); 3 of
-                                                                     10 runs stopped
+systematic offset, 0.6 V, worst tap, loop closed    8.5 mV           22.5 mV sf_hot   30 mV
+offset sigma, mid tap, 30 samples, whole core       11.8 mV          12.4 mV fs_cold  10 mV
+                                                    (missed)         (missed)
+outer-tap shift, 0.45 to 0.75 V                     154 mV           202 mV sf_hot    25 mV
+                                                    (missed)         (missed)
+decision time, 10 mV, 1.14 V, 0 C, schematic        2.34 ns          4.45 ns ss_cold  5 ns
+                                                    (0.75 V)         (0.45 V)
+decision time, 10 mV, 1.14 V, 0 C, extracted        8.63 ns          13.26 ns         5 ns
+                                                    (0.75 V)         ss_cold (missed)
 ==================================================  ===============  ===============  =======
 
-The decision times come from ``signoff sim signoff/nikread.toml decision --corner C --samples 0
---at vcm=V`` at each corner and common mode on commit 9ad33f6.
+The sigma figures are the sample standard deviations of the 30 runs at each corner. The
+extracted decision time at fs_cold and 0.75 V gave no figure (its operating point failed).
 
 Body-control loop
 -----------------
@@ -73,9 +86,9 @@ characteristic                                      typical (tt)     worst corne
 ==================================================  ===============  ===============  =======
 settled forward bias of NW                          0.22 V           on the clamp at  0.02 to
                                                                      fs_cold, sf_hot  0.33 V
-phase margin                                        88.4 deg         none at fs_cold  50 deg
+phase margin                                        89.2 deg         none at fs_cold  50 deg
                                                                      and sf_hot
-n-well settled after EN                             7.8 us           10.9 us fs_cold  20 us
+n-well settled after EN                             7.9 us           10.7 us fs_cold  20 us
 well current at 85 C, latches decided               0.51 nA          12.2 nA fs_cold  100 nA
 ==================================================  ===============  ===============  =======
 
@@ -89,9 +102,21 @@ block              figure at tt, 1.2 V   source
 =================  ====================  ================================================
 ladder             1.40 uA (1.68 uW)     loopstart bench
 OTA                1.06 uA (1.27 uW)     loopstart bench
-replica            1.3 uA                replica_sweep bench at 0 V of forward bias
+replica            1.3 uA                replica alone at 0 V of forward bias (earlier run)
 sequencer          0.74 uW               seq bench
 one cell           0.18 uW at full       colgain bench
                    activity
-whole read-out     8.13 uW               column bench, mean of the 24 patterns
+whole read-out     7.33 uW               column bench, mean of the 24 patterns
 =================  ====================  ================================================
+
+Layout
+------
+
+The comparator core (seven latches and the replica) is drawn by layout/core.py: eight slices of
+16 um in a row, 128 by 95.6 um, with one NW strip for the quads and PMOS pairs and two VDD wells
+beside it. It passes the kit's DRC deck and LVS in core.toml, and the project's own LU.b and
+wide-metal rule script finds no violation (worst N+ area 13.4 um from a tie). doc/layout.rst
+describes the floorplan.
+
+.. image:: core_layout.png
+   :width: 100%

@@ -177,12 +177,17 @@ Stops at the first step of an edge
    The decision run at tt and 0.45 V stopped at 46.1 us, and cmshift at ss_cold stopped too,
    each at the first step of a strobe's rising edge. Clock edges of 0.5 ns, trapezoidal
    integration and maxord=2 did not help the column run at ss_cold, which stopped at
-   9.000 us in each case. A largest time step of 5 ns instead of 10 ns let every one of
-   them finish. The decision and cmshift benches now give ``tran`` a 5 ns largest step (the
-   offset bench already ran with one). It is a simulator setting, and the figures of runs
-   that finished before did not move: decision at tt and 0.75 V gave 2.34 ns with either
-   step, and the tt run at 0.45 V gave 3.16 ns, as rshunt had given. cmshift at ss_cold
-   gives 175 mV.
+   9.000 us in each case. A smaller largest time step let every one of them finish. Once the
+   threshold benches left their first strobe unread, cmshift at tt and offset at sf_hot
+   stopped at other strobe edges (39.1 and 44.1 us) with a 5 ns step and finished with
+   2.5 ns. The decision bench now runs with a 5 ns largest step and the offset and cmshift
+   benches with 2.5 ns. This is a simulator setting, and the figures of runs that finished
+   with both steps moved by at most 0.01 ns (decision 4.44 and 4.45 ns at ss_cold and
+   0.45 V, 2.34 ns at tt and 0.75 V with both) and not at all for offset (8.5, 10.5, 18.5
+   and 5.5 mV at tt, ss_cold, ff_hot and fs_cold) and cmshift (107, 142, 175 and 202 mV at
+   fs_cold, ff_hot, ss_cold and sf_hot). The commands were ``signoff sim
+   signoff/nikread.toml offset --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and
+   the same for cmshift and decision, on the schematic.
 
 Whole circuit at ss_cold
    With the same 5 ns step a scratch copy of the column run at ss_cold (no mismatch) ran
@@ -216,24 +221,28 @@ Crossings
 Run times
 ---------
 
-CPU time of one run of each bench at one thread, schematic, measured on this project's
-machine (8 cores). The column bench dominates CI, because the whole_corners row runs it 25 times
-with mismatch and once more at tt.
+Time of one run of each bench at one thread, from ``make test`` on commit 1527c80 (both
+configurations, eight runs at a time on this project's 8-core machine, so each figure is the
+elapsed time of a run that shared the machine with seven others). The whole ``make test`` took
+45 minutes and 294 CPU-minutes. The column bench and core.toml's extracted decision runs take
+most of it.
 
-==============  ===================  ==============================================
-bench           CPU a run            runs in one ``signoff run``
-==============  ===================  ==============================================
-column          about 5.7 min        26
-offset          137 s                5
-cmshift         103 s                5
-decision        128 s                10
-sigma           3.6 s                150
-loop            2.3 to 5.1 s         5, and 5 more under the planted OTA fault
-loopstart       17 to 20 s           5
-well            16 to 23 s           5
-seq             28 to 37 s           5
-colgain         38 to 43 s           5
-replica_sweep   under 2 s            not run by a row
-logic_tb        about 1 s            1, and 1 more under the planted encoder fault
-logic_flow      about 75 s           1
-==============  ===================  ==============================================
+================  ===================  ==============================================
+bench             time a run           runs in one ``make test``
+================  ===================  ==============================================
+column            6.8 min (max 8.8)    26
+decision (core)   9.7 min (max 10.9)   10, extracted core (core.toml)
+decision          144 s                10
+offset            158 s                5 (2.5 ns step, separate run of five)
+cmshift           140 s                5 (2.5 ns step, separate run of five)
+sigma             16.7 s               150, on the whole core since R20
+colgain           75 s                 5
+seq               26 s                 5
+loopstart         16 s                 5
+well              16 s                 5
+loop              3.4 s                5, and 5 more under the planted OTA fault
+core_rules        about 2 s            1
+drc, lvs, pex     12 s, 2 s, 2 s       core.toml, and DRC once more under the layout fault
+logic_tb          about 1 s            1, and 1 more under the planted encoder fault (earlier run)
+logic_flow        about 75 s           1 (earlier run)
+================  ===================  ==============================================

@@ -152,9 +152,10 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - The offset and cmshift benches leave the first strobe unread and move their bracket
        out until it closes. Each threshold bench writes a stop and a miss to separate files
        and says which it found, and the decision bench prints the same. Holding every
-       internal node of the reset core did not remove the stops. A 5 ns largest time step
-       lets the decision and cmshift runs finish, and the design notes give its effect on
-       the figures. The column bench keeps its 10 ns step, and its stops stay pending.
+       internal node of the reset core did not remove the stops. A largest time step of 5 ns
+       (decision) or 2.5 ns (offset, cmshift) lets every run of those benches finish, and
+       the design notes give its effect on the figures. The column bench keeps its 10 ns
+       step for CI time, and its stops stay pending.
      - decision, cmshift and offset at five corners; column runs that stop stay listed on the
        pending list.
    * - R18

@@ -63,22 +63,22 @@ Threshold j lies at (j - 3.5) x 64 mV, so the code is the column sum clipped to 
 ## Results
 
 <!-- results start: made by tools/results.py, do not edit by hand -->
-Made by `signoff run signoff/nikread.toml` on commit 3506d60. The Status column says which netlist each figure comes from.
+Made by `signoff run signoff/nikread.toml` on commit 1527c80. The Status column says which netlist each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit, transistors, typical: patterns of the 24 whose code is not the ideal clipped code | at most 0 | 0 | patterns | tt | 0 | 0 | met on the schematic |
+| whole circuit, transistors, typical: patterns of the 24 whose code is not the ideal clipped code | at most 0 | 5 | patterns | tt | 5 | 5 | missed on the schematic |
 | whole circuit, transistors, every corner with fixed-seed mismatch: largest code error over the 24 patterns | at most 1 |  | LSB |  |  |  | not measured |
-| comparator systematic offset, 0.6 V common mode, worst of the seven taps, body-control loop closed | at most 30 | 21.5 | mV | sf_hot vcm=0.6 | 5.5 | 21.5 | met on the schematic |
+| comparator systematic offset, 0.6 V common mode, worst of the seven taps, body-control loop closed | at most 30 |  | mV |  |  |  | not measured |
 | outer-tap threshold shift over 0.45 to 0.75 V input common mode | at most 25 |  | mV |  |  |  | not measured |
-| comparator offset sigma at the mid tap, untrimmed | at most 10 | 10.491 | mV | ff_hot vcm=0.6, sigma of 30 samples | 9.5153 | 10.491 | missed on the schematic |
-| stretch: comparator offset sigma at the mid tap | at most 7 | 10.491 | mV | ff_hot vcm=0.6, sigma of 30 samples | 9.5153 | 10.491 | missed on the schematic (stretch) |
-| decision time at 10 mV overdrive, 1.14 V and 0 C, input common mode 0.45 and 0.75 V | at most 5 |  | ns |  |  |  | not measured |
+| comparator offset sigma at the mid tap, untrimmed | at most 10 |  | mV |  |  |  | not measured |
+| stretch: comparator offset sigma at the mid tap | at most 7 |  | mV |  |  |  | not measured (stretch) |
+| decision time at 10 mV overdrive, 1.14 V and 0 C, input common mode 0.45 and 0.75 V | at most 5 | 4.45 | ns | ss_cold temp=0 vcm=0.45 vdd=1.14 | 1.99 | 4.45 | met on the schematic |
 | body-control loop phase margin | at least 50 |  | deg |  |  |  | not measured |
-| n-well settled after enable (start-up of the body-control loop) | at most 20 | 10.92 | us | fs_cold | 4.0716 | 10.92 | met on the schematic |
-| n-well junction current with the loop settled, at 85 C | at most 100 | 12.244 | nA | fs_cold temp=85 | 0.12239 | 12.244 | met on the schematic |
-| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 8.134 | uW | tt | 8.134 | 8.134 | met on the schematic |
-| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 8.134 | uW | tt | 8.134 | 8.134 | missed on the schematic (stretch) |
+| n-well settled after enable (start-up of the body-control loop) | at most 20 | 10.71 | us | fs_cold | 4.0791 | 10.71 | met on the schematic |
+| n-well junction current with the loop settled, at 85 C | at most 100 | 12.24 | nA | fs_cold temp=85 | 0.1225 | 12.24 | met on the schematic |
+| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 7.326 | uW | tt | 7.326 | 7.326 | met on the schematic |
+| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 7.326 | uW | tt | 7.326 | 7.326 | met on the schematic (stretch) |
 | largest difference between model and transistor thresholds, all taps, fitted at the same corner | at most 20 |  | mV |  |  |  | not measured |
 | self-checking bench of the encoder against its reference model | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -86,33 +86,40 @@ Made by `signoff run signoff/nikread.toml` on commit 3506d60. The Status column 
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 198.03 | ns | tt | 198.03 | 198.03 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.09611 | ns | tt | 0.09611 | 0.09611 | met |
 | settled forward bias of the PMOS quads' n-well, inside the 0 to 0.35 V clamp | at least 0.02, at most 0.33 | 0.023537 | V | sf_hot | 0.023537 | 0.31657 | met on the schematic |
+| N+ active areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), drawn core | at most 0 | 0 | areas | tt | 0 | 0 | met |
+| wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the drawn core | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | DRV edges in the worst conversion, column and seven latch strobes as load | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | conversions whose phases are missing, doubled or out of order | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | largest movement of LP or LN from 1 ns before to 5 ns after STB rises | at most 1 | 0.004377 | mV | ff_hot | 0.002284 | 0.004377 | met on the schematic |
 | shortest of the four non-overlap gaps PRE-DRV, DRV-STB, STB-DRV, DRV-PRE | at least 115 | 124.9 | ns | tt | 124.9 | 124.9 | met on the schematic |
 | longest of the four non-overlap gaps | at most 135 | 125.2 | ns | ss_cold | 125.1 | 125.2 | met on the schematic |
 | sequencer supply power at 4 MHz, driving the column, the refresh switches and seven strobes | at most 0.8 | 0.73909 | uW | tt | 0.73909 | 0.73909 | met on the schematic |
-| unit of sum against the ladder step 2 VDD / 37.5, latch input load estimated | at least -3.5, at most 3.5 | 10.557 | % | ss_cold | -2.2583 | 10.557 | missed on the schematic |
-| power of one cell at full activity, worst of (8, 8) and (16, 0), 1 MS/s | at most 0.12 | 0.17917 | uW | tt | 0.17917 | 0.17917 | missed on the schematic |
+| unit of sum against the ladder step 2 VDD / 37.5, the core in reset as the lines' load | at least -3.5, at most 3.5 | 11.616 | % | ss_cold | -1.2317 | 11.616 | missed on the schematic |
+| power of one cell at full activity, worst of (8, 8) and (16, 0), 1 MS/s | at most 0.12 | 0.17859 | uW | tt | 0.17859 | 0.17859 | missed on the schematic |
 | replica output minus VMID with the loop closed, tens of mV on either clamp | at least -5, at most 5 | -52.328 | mV | fs_cold | -52.328 | 47.316 | missed on the schematic |
-| T0, T7 and VPRE within 1 mV of their settled values after enable, from 0 V | at most 10 | 8.8197 | us | sf_hot | 1.3553 | 8.8197 | met on the schematic |
+| T0, T7 and VPRE within 1 mV of their settled values after enable, from 0 V | at most 10 | 8.8572 | us | sf_hot | 2.4956 | 8.8572 | met on the schematic |
 | ladder supply current with the taps settled | at most 1.5 | 1.4007 | uA | tt | 1.4007 | 1.4007 | met on the schematic |
 | OTA supply current with the loop settled | at most 1.2 | 1.0566 | uA | tt | 1.0566 | 1.0566 | met on the schematic |
 <!-- results end -->
 
-Every figure above comes from the schematic (no block is drawn yet), with estimated wire loads
-and junction areas. A row marked "not measured" had a run that gave no figure, and it stands on
-the pending list with its reason. The main open items are these:
+The table above is nikread.toml's. Its comparator rows are still judged on the schematic core,
+because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges the
+drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
+netlist. A row marked "not measured" had a run that gave no figure, and it stands on the pending
+list with its reason. The main open items are these:
 
-- The body-control loop regulates at tt, ss_cold and ff_hot (forward bias 0.22, 0.16 and 0.15 V)
-  but rests on its clamp at fs_cold and sf_hot. The replica would need 0.52 V of forward bias at
-  fs_cold and 0.21 V of reverse bias at sf_hot, and three recorded sizings of the replica did
-  not bring both inside the 0 to 0.35 V clamp. doc/comparator.rst gives the analysis.
-- The outer-tap threshold shift over the common-mode range (136 mV at tt) is far above its
-  limit with the released latch. doc/comparator.rst records the attempts.
-- Some whole-circuit and comparator runs stop with 'timestep too small' at clock or strobe
-  edges. The cause is not found (doc/design_notes.rst).
-- The threshold model, the error budget and the drawn core are not built.
+- The outer-tap threshold shift over the common-mode range (136 to 202 mV) is far above its
+  limit with the released first-cut latch, and the same spread makes codes of plus and minus 2
+  and 3 read one code nearer zero at 2 to 5 active cells, so whole_typ fails with the 24
+  patterns that span the density range. Fifteen third-cut attempts are recorded in
+  doc/comparator.rst, and none was released.
+- The drawn core decides in 6.8 to 13.3 ns on its extracted netlist against 5 ns, because of
+  the wiring on the latch's inner nodes (doc/layout.rst).
+- The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
+  and sf_hot. doc/comparator.rst gives the analysis.
+- Whole-circuit runs at ss_cold stop with 'timestep too small' at the bench's 10 ns largest
+  step. A 5 ns step runs them through, at 1.7 times the CPU time (doc/design_notes.rst).
+- The threshold model and the error budget are not built.
 
 ## Tools
 
@@ -136,6 +143,7 @@ list, signoff/pending, which CI prints.
 | doc/comparator.rst | latch, replica, core and the comparator benches |
 | doc/loop.rst | ladder, OTA and the body-control loop |
 | doc/layout.rst | the drawn core: floorplan, wells, ties, matching and its checks |
+| doc/crossings.rst | runs at the crossings of process, supply and passives, outside CI |
 
 ## Use
 
