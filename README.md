@@ -102,7 +102,10 @@ Made by `signoff run signoff/nikread.toml` on commit 1527c80. The Status column 
 | OTA supply current with the loop settled | at most 1.2 | 1.0566 | uA | tt | 1.0566 | 1.0566 | met on the schematic |
 <!-- results end -->
 
-The table above is nikread.toml's. Its comparator rows are still judged on the schematic core,
+The table above is nikread.toml's, from the whole run on commit 1527c80. After that run the
+offset and cmshift benches took a 2.5 ns largest step, and their five runs each finished: the
+systematic offset is 5.5 to 22.5 mV (met) and the outer-tap shift 107 to 202 mV (missed), as
+doc/datasheet.rst gives. Its comparator rows are still judged on the schematic core,
 because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges the
 drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
 netlist. A row marked "not measured" had a run that gave no figure, and it stands on the pending
