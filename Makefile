@@ -15,11 +15,29 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run side by side, so that the core's ten extracted decision runs fill
+# the cores that the read-out's last runs leave idle. Each log is printed when its run ends.
+SIGNOFF_JOBS_core ?= 4
+SIGNOFF_JOBS_nikread ?= 8
+
 signoff: $(ENCODER) gds
-	@set -e; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config; \
-	done
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in core) jobs=$(SIGNOFF_JOBS_core);; *) jobs=$(SIGNOFF_JOBS_nikread);; esac; \
+	  echo "signoff run $$config -j $$jobs (log build/logs/$$name.log)"; \
+	  signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  eval "pid=\$$pid_$$name"; \
+	  if wait $$pid; then result=0; else result=$$?; status=1; fi; \
+	  echo "==== signoff run $$config (exit $$result)"; \
+	  cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # drawn comparator core; KLayout's Python carries the kit's PCell library
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))

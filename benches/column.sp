@@ -38,7 +38,11 @@ XCCAP CAP 0 cparasitic c=12f
 * otherwise cut trtol to 1 and double the number of timepoints.
 set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
-tran 1n 37u 0 10n
+
+* Take at most 5 ns a step. With 10 ns the ss_cold runs stopped with 'timestep too small' at
+* the clock edge at 9 us, and 5 or 6 ns ran through (design notes, Stops at the first step of
+* an edge). This is a simulator setting and costs about 1.7 times the time points.
+tran 1n 37u 0 5n
 let charge = integ(-i(vdd))
 wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2)
 + v(xdut.lp) v(xdut.ln) charge

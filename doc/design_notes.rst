@@ -193,8 +193,16 @@ Whole circuit at ss_cold
    With the same 5 ns step a scratch copy of the column run at ss_cold (no mismatch) ran
    all 37 us for the first time: every code within 1 LSB, 8 of the 24 patterns one code
    nearer zero, all at 2 to 5 active cells, and 5.1 uW. It took 1.7 times the time points of
-   the 10 ns run, and the column bench already takes most of CI's CPU time, so the bench
-   keeps its 10 ns step and whole_corners stays pending with its stops.
+   the 10 ns run.
+
+   Scratch copies of that run, stopped at 10 us, placed the stop more closely. The last
+   accepted point is the clock edge at exactly 9.000 us, and every node there lies within its
+   usual range. The run stopped at 9.000 us with a largest step of 7, 8, 9 or 10 ns, with
+   reltol=1e-3, gmin=1e-11, cshunt=1e-17, trapezoidal integration, xtrtol=1, clock edges of
+   1 ns, with breakpoints 0.2 to 4 ns after every clock edge (so that the step restarts small
+   there), and with the encoder and its bridges taken out. With a largest step of 5 or 6 ns it
+   ran through. The step before the edge, not the first step after it, decides whether the
+   run stops, so the column bench now takes a largest step of 5 ns.
 
 Decision time on the drawn core
    The first extracted run had thresholds offset by 180 to 480 mV, and some latches never
@@ -205,6 +213,17 @@ Decision time on the drawn core
    each extracted capacitor averaged with its twin on the other side the tt run took
    7.73 ns, and with those capacitors also halved 4.78 ns (scratch runs), so the wiring on
    the latch's inner nodes has to shrink several times. This stays open.
+
+Drawn core in the whole circuit
+   A scratch configuration that lists ``core`` with its layout in place of latch and replica
+   ran the column bench at tt on the extracted core (``signoff sim build/scratch/xcol.toml
+   column --corner tt --samples 0``, 10 ns step). It read 11 of the 24 codes wrong, 2 LSB at
+   worst, against 5 wrong on the schematic, and drew 8.64 uW. The drawn core puts about
+   250 fF on each column line, 108 fF of it between INP and INN, where the schematic estimated
+   26 fF, so the unit of sum falls. The run took about 13 minutes against 6.8 on the
+   schematic. With the 5 ns step that the column bench now needs, 26 such runs would take the
+   whole run past its 60 minutes, so nikread.toml keeps the schematic latch and replica until a
+   compact floorplan shortens the lines and the latch's inner nodes.
 
 Layout checks
    A replica slice with other band heights than the latches made the full-width wells
