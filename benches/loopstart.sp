@@ -76,5 +76,10 @@ let i_ota_ua = -i_ota * 1e6
 print fbb_end_v
 print i_ladder_ua
 print i_ota_ua
+
+* waveforms for the datasheet's start-up plot, after every figure is printed
+set wr_singlescale
+set wr_vecnames
+wrdata loopstart.txt v(t0) v(t7) v(vpre) v(nw)
 .endc
 .end
