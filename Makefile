@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ENCODER := build/logic/encoder.vvp
 
-.PHONY: all test pytest signoff run gds clean
+.PHONY: all test pytest signoff run gds plots clean
 
 all: test
 
@@ -33,6 +33,11 @@ build/gds/core.gds: layout/core.py
 run: $(ENCODER)
 	signoff sim signoff/nikread.toml column --corner tt --samples 0 --out build/run
 	@grep '^column: ' build/run/spec/column/tt/post.log
+
+# datasheet plots from the folders of a whole run (PLOTS_RUN, made by PLOTS_NAME), one with ONLY=NAME
+PLOTS_RUN ?= build/signoff/nikread
+plots:
+	$(PYTHON) tools/plots.py $(PLOTS_RUN) $(if $(ONLY),--only $(ONLY)) $(if $(PLOTS_NAME),--run-name "$(PLOTS_NAME)")
 
 # encoder for the whole-circuit deck
 $(ENCODER): logic/encoder.sv
