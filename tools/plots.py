@@ -123,7 +123,7 @@ def save(fig, name, run_name, kind, out):
         raise PlotError(f"{path}: {size // 1024} kB, over 80 kB")
 
 
-# loop gain and phase at the five corners
+# plot the loop gain and phase at the five corners
 def plot_loop(run, run_name, out):
     print("plots: loop gain at five corners")
     fig = figure(4.6)
@@ -164,7 +164,7 @@ def plot_loop(run, run_name, out):
     save(fig, "loop_gain", run_name, " and ".join(sorted(kinds)), out)
 
 
-# start-up of the taps and NW after EN
+# read and plot the start-up of the taps and NW after EN
 def startup_trace(path):
     record = need(path / "loopstart.txt")
     try:
@@ -216,12 +216,13 @@ def plot_startup(run, run_name, out):
         axis.set_xlabel("time after EN rises (us)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("voltage (V)")
-    axes[1].legend(loc="center right", frameon=False)
-    fig.suptitle("Start-up of the taps (within 1 mV) and NW (within 2 mV)", fontsize=9)
+    axes[1].legend(loc="lower right", frameon=False, ncol=2)
+    fig.suptitle("Start-up after EN: taps within 1 mV (dotted), NW within 2 mV (dashed)",
+                 fontsize=9)
     save(fig, "startup", run_name, " and ".join(sorted(kinds)), out)
 
 
-# code table of the 24 patterns at tt
+# plot the code table of the 24 patterns at tt
 def plot_codes(run, run_name, out):
     print("plots: code table at tt")
     path = folder(run, "column", "tt")
@@ -262,7 +263,7 @@ def plot_codes(run, run_name, out):
     save(fig, "codes", run_name, kind, out)
 
 
-# thresholds against the input common mode, model and transistors
+# read and plot the thresholds against the input common mode, model and transistors
 def read_json(path):
     try:
         return json.loads(need(path).read_text())
@@ -336,6 +337,8 @@ def plot_thresholds(run, run_name, out):
         left.plot(sweep, line * 1e3, color=colours[j], linewidth=1)
         left.plot(common_modes, [points[v][j] * 1e3 for v in common_modes], "o",
                   color=colours[j], markersize=3.5)
+        left.text(sweep[-1] + 0.008, line[-1] * 1e3, str(j), va="center", fontsize=7)
+    left.set_xlim(0.43, 0.78)
     left.set_title("tt, latches 0 to 6")
     left.set_ylabel("threshold INP - INN (mV)")
 
@@ -352,15 +355,18 @@ def plot_thresholds(run, run_name, out):
                                       for v in common_modes],
                        marker, color=COLOURS[corner], markersize=3.5)
     right.axhline(0, color="0.5", linewidth=0.6)
-    right.set_title("latches 0 (v) and 6 (^), every corner")
-    right.set_ylabel("threshold - (T_j - T_7-j) (mV)")
-    right.legend(loc="best", frameon=False)
+    right.plot([], [], "v", color="0.3", markersize=3.5, label="latch 0")
+    right.plot([], [], "^", color="0.3", markersize=3.5, label="latch 6")
+    right.set_title("outer latches, every corner")
+    right.set_ylabel("threshold - (T_j - T_(7-j)) (mV)")
+    right.legend(loc="best", frameon=False, ncol=2)
 
     for axis in (left, right):
         axis.set_xlabel("input common mode (V)")
         axis.grid(True, linewidth=0.3)
     fig.suptitle("Thresholds: model (lines) and transistors (points)", fontsize=9)
-    save(fig, "thresholds", run_name, "transistors " + " and ".join(sorted(kinds)), out)
+    save(fig, "thresholds", run_name, "transistor points from the " + " and ".join(sorted(kinds)),
+         out)
 
 
 PLOTS = {"loop": plot_loop, "startup": plot_startup, "codes": plot_codes,
