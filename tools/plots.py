@@ -30,6 +30,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red",
 WIDTH_IN = 6.0
 DPI = 100
 EN_RISE_S = 1e-6
+plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -98,10 +99,8 @@ def netlist_kind(run, path):
     return "schematic" if not other else "extracted (" + ", ".join(other) + ")"
 
 
-def figure(height_in):
-    fig = plt.figure(figsize=(WIDTH_IN, height_in), dpi=DPI)
-    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
-    return fig
+def new_figure(height_in):
+    return plt.figure(figsize=(WIDTH_IN, height_in), dpi=DPI)
 
 
 def save(fig, name, run_name, kind, out):
@@ -109,7 +108,7 @@ def save(fig, name, run_name, kind, out):
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{name}.png"
 
-    # store with a palette of 64 colours, a third of the size of full colour
+    # store with a palette of 64 colours, about a quarter of the size of full colour
     buffer = io.BytesIO()
     fig.savefig(buffer, dpi=DPI, format="png")
     plt.close(fig)
@@ -126,7 +125,7 @@ def save(fig, name, run_name, kind, out):
 # plot the loop gain and phase at the five corners
 def plot_loop(run, run_name, out):
     print("plots: loop gain at five corners")
-    fig = figure(4.6)
+    fig = new_figure(4.6)
     magnitude_axis = fig.add_axes([0.11, 0.56, 0.86, 0.37])
     phase_axis = fig.add_axes([0.11, 0.14, 0.86, 0.37], sharex=magnitude_axis)
     kinds = set()
@@ -194,7 +193,7 @@ def plot_startup(run, run_name, out):
         settle[corner] = found
     slowest = max(CORNERS[1:], key=lambda corner: settle[corner]["t_settle_us"])
 
-    fig = figure(3.4)
+    fig = new_figure(3.4)
     axes = fig.subplots(1, 2, sharey=True)
     fig.subplots_adjust(left=0.09, right=0.98, top=0.86, bottom=0.22, wspace=0.08)
     kinds = set()
@@ -233,7 +232,7 @@ def plot_codes(run, run_name, out):
     except RecordError as error:
         raise PlotError(str(error)) from error
 
-    fig = figure(3.6)
+    fig = new_figure(3.6)
     axis = fig.add_axes([0.09, 0.27, 0.89, 0.63])
     positions = np.arange(len(results))
     ideal = [r["ideal"] for r in results]
@@ -253,7 +252,7 @@ def plot_codes(run, run_name, out):
     axis.set_xticks(positions)
     axis.set_xticklabels([r["name"] for r in results], rotation=90, fontsize=7)
     axis.set_yticks(range(-4, 4))
-    axis.set_ylim(-4.8, 3.6)
+    axis.set_ylim(-4.8, 4.6)
     axis.set_xlim(-0.7, len(results) - 0.3)
     axis.set_ylabel("code")
     axis.grid(True, linewidth=0.3)
@@ -321,7 +320,7 @@ def model_threshold(parameters, difference, offset, common_mode):
 
 def plot_thresholds(run, run_name, out):
     print("plots: thresholds against common mode")
-    fig = figure(3.6)
+    fig = new_figure(3.6)
     left, right = fig.subplots(1, 2, gridspec_kw={"width_ratios": [1.0, 1.0]})
     fig.subplots_adjust(left=0.10, right=0.98, top=0.86, bottom=0.22, wspace=0.32)
     sweep = np.linspace(0.45, 0.75, 61)

@@ -155,5 +155,6 @@ list, signoff/pending, which CI prints.
 | `make test` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit at typical, printing the 24 codes |
 | `make gds` | draws the comparator core into build/gds/core.gds |
+| `make plots` | the datasheet's plots from the run folders of `signoff run` (doc/*.png) |
 | `signoff sim signoff/nikread.toml BENCH --corner tt` | one bench at one corner |
 | `$PYTHON_EXE layout/rules.py GDS CELL` | the project's own LU.b and wide-metal spacing check on a drawn cell, printed as figures |
