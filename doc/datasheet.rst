@@ -129,28 +129,32 @@ run and netlist in its bottom line. ``make plots`` reads build/signoff/nikread, 
 ``signoff run signoff/nikread.toml`` leaves, and writes the PNGs into doc/. You can point it at
 another run with ``PLOTS_RUN=FOLDER PLOTS_NAME="COMMAND"`` and make one plot with
 ``ONLY=NAME`` (loop, startup, codes or thresholds). A missing folder or file stops the plot
-with its name. The three plots below come from one run on commit 743f6e8, on the schematic::
+with its name. The core's layout picture above comes from layout/plot.py instead.
+
+The three plots below come from one run on commit 743f6e8, on the schematic. Without mismatch
+samples the column bench runs at tt alone, and the loop and loopstart benches run at all five
+corners::
 
     signoff sim signoff/nikread.toml loop loopstart column --samples 0 -j 2 --out build/plots_run
+    make plots PLOTS_RUN=build/plots_run \
+      PLOTS_NAME="signoff sim signoff/nikread.toml loop loopstart column --samples 0 -j 2 --out build/plots_run, commit 743f6e8"
 
 .. image:: loop_gain.png
-   :width: 100%
 
 The loop bench of that run gives the loop gain T, broken at NW, at the five corners, and fs_cold
 and sf_hot show no unity crossing because the loop rests on its clamp there.
 
 .. image:: startup.png
-   :width: 100%
 
 The loopstart bench of that run gives the taps and NW after EN at tt and at fs_cold, the corner
 whose NW settles last.
 
 .. image:: codes.png
-   :width: 100%
 
 The column bench of that run gives the code of each of the 24 patterns at tt against its ideal
 clipped sum.
 
 The plot of thresholds against the input common mode reads the model bench's run folders
 (blocks.json and fit.json at each corner). No run of the model bench exists yet, so that plot
-is not shown.
+is not shown, and ``make plots`` writes the other three and then fails on the missing model
+folder.
