@@ -65,6 +65,8 @@ benches/loopstart.sp steps EN from the powered-down state (taps at 0 V, NW at VD
 to within 2 mV of its final value, the taps T0, T7 and VPRE and VMID to within 1 mV. 2 mV of NW
 moves the PMOS threshold by well under 1 mV through the body effect, which is far below any
 offset budget. The strobe is held low, so the latch kick on NW is not part of this figure.
+After its figures the bench writes T0, T7, VPRE and NW into loopstart.txt in its run folder,
+which the datasheet's start-up plot reads.
 benches/well.sp holds STB high after the loop has settled, with equal lines so that latches 0 to
 3 decide high and 4 to 6 low, and prints the current into the core's NW only when all seven
 outputs sit within a fifth of the supply of a rail.
