@@ -329,7 +329,7 @@ def plot_thresholds(run, run_name, out):
     sweep = np.linspace(0.45, 0.75, 61)
     kinds = set()
 
-    # every latch at tt
+    # draw every latch at tt
     path, differences, points, parameters = model_corner(run, "tt")
     kinds.add(netlist_kind(run, path))
     colours = plt.cm.viridis(np.linspace(0, 0.9, 7))
@@ -344,7 +344,7 @@ def plot_thresholds(run, run_name, out):
     left.set_title("tt, latches 0 to 6")
     left.set_ylabel("threshold INP - INN (mV)")
 
-    # outer latches at every corner, against their tap difference
+    # draw the outer latches at every corner, less their tap difference
     for corner in CORNERS:
         path, differences, points, parameters = model_corner(run, corner)
         kinds.add(netlist_kind(run, path))
@@ -397,6 +397,7 @@ def main(argv=None):
         try:
             PLOTS[name](run, run_name, args.out)
         except PlotError as error:
+            plt.close("all")
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed += 1
     if failed:
