@@ -1,6 +1,11 @@
 mid-tap comparator offset on the whole core with the body-control loop
 .include benches/threshold_circuit.inc
 
+* A 1 Tohm shunt from every node to ground lets ss_cold sample 14 run through. Without it
+* that run stopped with 'timestep too small' at a strobe edge, with every largest step from
+* 2 to 10 ns. It is a simulator setting (design notes, Stops at the first step of an edge).
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save q3 xc.qb3 vdd nw t3 t4 inp inn

@@ -189,6 +189,14 @@ Stops at the first step of an edge
    signoff/nikread.toml offset --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and
    the same for cmshift and decision, on the schematic.
 
+   Sigma sample 14 at ss_cold stopped at a falling strobe edge with every largest step that
+   was tried (10, 5, 4, 3, 2.5 and 2 ns, stopping at 0.1 to 7.35 us), and with trapezoidal
+   integration or cshunt=1e-17. With rshunt=1e12 it ran through at the bench's own 10 ns step
+   and gave 15.75 mV, as it did with reltol=1e-3. The sigma bench now carries rshunt=1e12 as
+   a stated simulator aid. The other 31 samples at ss_cold and tt gave exactly the figures of
+   the run without it (``signoff sim signoff/nikread.toml sigma --corner ss_cold,tt
+   --samples 16``, schematic).
+
 Whole circuit at ss_cold
    With the same 5 ns step a scratch copy of the column run at ss_cold (no mismatch) ran
    all 37 us for the first time: every code within 1 LSB, 8 of the 24 patterns one code
