@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ENCODER := build/logic/encoder.vvp
 
-.PHONY: all test pytest signoff run gds clean
+.PHONY: all test pytest signoff run gds model-records clean
 
 all: test
 
@@ -33,6 +33,12 @@ build/gds/core.gds: layout/core.py
 run: $(ENCODER)
 	signoff sim signoff/nikread.toml column --corner tt --samples 0 --out build/run
 	@grep '^column: ' build/run/spec/column/tt/post.log
+
+# long records on the threshold model, from a model bench run at all five corners
+MODEL_RUN ?= build/signoff/nikread/spec/model
+
+model-records:
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)
 
 # encoder for the whole-circuit deck
 $(ENCODER): logic/encoder.sv

@@ -122,7 +122,8 @@ list with its reason. The main open items are these:
   and sf_hot. doc/comparator.rst gives the analysis.
 - Whole-circuit runs at ss_cold stop with 'timestep too small' at the bench's 10 ns largest
   step. A 5 ns step runs them through, at 1.7 times the CPU time (doc/design_notes.rst).
-- The threshold model and the error budget are not built.
+- The threshold model and its error budget (nikread/model.py) have no figures yet, because
+  they need a run of the model bench.
 
 ## Tools
 
@@ -155,5 +156,7 @@ list, signoff/pending, which CI prints.
 | `make test` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit at typical, printing the 24 codes |
 | `make gds` | draws the comparator core into build/gds/core.gds |
+| `make model-records` | the model's code table with 300 mismatch draws, thresholds against common mode and the error budget at every corner, from the model bench's run folder (`MODEL_RUN=FOLDER` for another), written to doc/model_records.rst |
+| `python3 -m nikread.model CORNER FIT_JSON ...` | the error budget at the outer tap from fitted model parameters |
 | `signoff sim signoff/nikread.toml BENCH --corner tt` | one bench at one corner |
 | `$PYTHON_EXE layout/rules.py GDS CELL` | the project's own LU.b and wide-metal spacing check on a drawn cell, printed as figures |
