@@ -70,6 +70,7 @@ def fit_gain(measured, dt, vos):
 
     measured maps each common mode (float, volts) to the seven thresholds there.
     """
+    # stack g(VCM) − 1 = a1·x + a2·x² times ΔT_j, one row a point
     rows = []
     values = []
     for vcm in FIT_COMMON_MODES:
@@ -183,8 +184,9 @@ def check_blocks(record):
     finite(*field(record, "temp"))
 
     taps, _ = field(record, "taps")
-    for key in TAPS:
-        finite(*field(taps, key, "taps"))
+    ladder = [finite(*field(taps, key, "taps")) for key in TAPS]
+    if any(upper <= lower for lower, upper in zip(ladder[:7], ladder[1:8])):
+        raise RecordError("taps T0 to T7 do not rise from one to the next")
 
     measured, _ = field(record, "thresholds")
     for key in COMMON_MODES:
@@ -211,6 +213,7 @@ def fit(blocks):
     Besides the fitted figures the parameters carry the record's vdd and the tap differences
     dt (V), which the thresholds and the records need.
     """
+    # take the record's figures by common mode and latch
     vdd = float(blocks["vdd"])
     column = blocks["column"]
     dt = tap_differences(blocks["taps"])
@@ -219,6 +222,7 @@ def fit(blocks):
     draws = {int(key): np.array(values, dtype=float)
              for key, values in blocks["sigma_draws"].items()}
 
+    # fit offsets at 0.6 V, then the gain on the outer latches
     vos = offsets(measured[VCM_REF], dt)
     a1, a2 = fit_gain(measured, dt, vos)
     return {
@@ -239,6 +243,7 @@ def fit(blocks):
 def max_error_mv(params, blocks):
     """Largest |model − transistor| threshold over every latch at 0.525 and 0.675 V, in mV,
     and one row a point."""
+    # compare at the common modes left out of the fit
     rows = []
     for key in CHECK_COMMON_MODES:
         vcm = float(key)

@@ -279,6 +279,14 @@ def test_text_in_place_of_a_number_fails(tmp_path):
         model.read_blocks(write_blocks(tmp_path, blocks))
 
 
+def test_swapped_taps_fail(tmp_path):
+    blocks = synthetic_blocks()
+    taps = blocks["taps"]
+    taps["T2"], taps["T5"] = taps["T5"], taps["T2"]
+    with pytest.raises(RecordError, match="taps T0 to T7 do not rise"):
+        model.read_blocks(write_blocks(tmp_path, blocks))
+
+
 def test_short_threshold_list_fails(tmp_path):
     blocks = synthetic_blocks()
     blocks["thresholds"]["0.45"].pop()
