@@ -128,22 +128,22 @@ def code(delta_v, vth, kick):
 
 # block record
 
-def finite(value, field):
+def finite(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RecordError(f"{field} is not a number: {value!r}")
+        raise RecordError(f"{name} is not a number: {value!r}")
     if not math.isfinite(value):
-        raise RecordError(f"{field} is not finite: {value!r}")
+        raise RecordError(f"{name} is not finite: {value!r}")
     return float(value)
 
 
-def finite_list(value, field, length=None, at_least=None):
+def finite_list(value, name, length=None, at_least=None):
     if not isinstance(value, list):
-        raise RecordError(f"{field} is not a list: {value!r}")
+        raise RecordError(f"{name} is not a list: {value!r}")
     if length is not None and len(value) != length:
-        raise RecordError(f"{field} holds {len(value)} values, expected {length}")
+        raise RecordError(f"{name} holds {len(value)} values, expected {length}")
     if at_least is not None and len(value) < at_least:
-        raise RecordError(f"{field} holds {len(value)} values, expected at least {at_least}")
-    return [finite(item, f"{field}[{k}]") for k, item in enumerate(value)]
+        raise RecordError(f"{name} holds {len(value)} values, expected at least {at_least}")
+    return [finite(item, f"{name}[{k}]") for k, item in enumerate(value)]
 
 
 def field(record, key, where=""):

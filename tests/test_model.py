@@ -2,6 +2,8 @@
 
 import json
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -201,6 +203,38 @@ def test_one_bubble_is_removed(q, corrected):
 ])
 def test_ends_take_the_assumed_neighbours(q, corrected):
     assert model.bubble_correct(q) == corrected
+
+
+ENCODER = Path(__file__).resolve().parents[1] / "logic" / "encoder.sv"
+ENCODER_PROBE = """`timescale 1ns / 1ps
+module probe;
+  logic clk = 0, rst_n = 1, cap = 0;
+  logic [6:0] q;
+  logic [2:0] d;
+  encoder dut (.clk(clk), .rst_n(rst_n), .cap(cap), .q(q), .d(d));
+  initial begin
+    for (int k = 0; k < 128; k++) begin
+      q = k[6:0];
+      #1 $display("word %0d %b", k, dut.corrected);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_bubble_correction_matches_the_encoder_on_every_word(tmp_path):
+    # run the encoder's own RTL in Icarus over all 128 output words
+    (tmp_path / "probe.sv").write_text(ENCODER_PROBE)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"),
+                    str(tmp_path / "probe.sv"), str(ENCODER)], check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp")], check=True,
+                         capture_output=True, text=True).stdout
+    words = [line.split()[1:] for line in out.splitlines() if line.startswith("word ")]
+    assert len(words) == 128
+    for number, bits in words:
+        q = [int(number) >> j & 1 for j in range(7)]
+        assert model.bubble_correct(q) == [int(bit) for bit in reversed(bits)], number
 
 
 def test_bubble_correction_refuses_a_short_word():
