@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ENCODER := build/logic/encoder.vvp
 
-.PHONY: all test pytest signoff run gds plots clean
+.PHONY: all test pytest signoff run gds plots model-records clean
 
 all: test
 
@@ -56,6 +56,12 @@ run: $(ENCODER)
 PLOTS_RUN ?= build/signoff/nikread
 plots:
 	$(PYTHON) tools/plots.py $(PLOTS_RUN) $(if $(ONLY),--only $(ONLY)) $(if $(PLOTS_NAME),--run-name "$(PLOTS_NAME)")
+
+# long records on the threshold model, from a model bench run at all five corners
+MODEL_RUN ?= build/signoff/nikread/spec/model
+
+model-records:
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)
 
 # encoder for the whole-circuit deck
 $(ENCODER): logic/encoder.sv
