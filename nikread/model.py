@@ -106,8 +106,8 @@ def sigmas(draws, dt):
 # code
 
 def comparisons(delta_v, vth, kick):
-    """Q_j = [ΔV > V_th,j + kick]."""
-    return [int(delta_v > v + kick) for v in vth]
+    """Q_j = [ΔV + kick > V_th,j], with the kick the movement of INP − INN at the strobe."""
+    return [int(delta_v + kick > v) for v in vth]
 
 
 def bubble_correct(q):

@@ -256,10 +256,10 @@ def test_code_clips_at_both_ends(s, expected):
     assert model.code(s * 2 * STEP, ideal_thresholds(), 0.0) == expected
 
 
-def test_kick_adds_to_the_threshold():
+def test_kick_adds_to_the_line_voltage():
     # one unit of sum against the ideal thresholds, moved by a 40 mV kick either way
-    assert model.code(0.064, ideal_thresholds(), 0.040) == 0
-    assert model.code(0.064, ideal_thresholds(), -0.040) == 2
+    assert model.code(0.064, ideal_thresholds(), 0.040) == 2
+    assert model.code(0.064, ideal_thresholds(), -0.040) == 0
 
 
 def test_code_corrects_a_bubble_from_one_latch():

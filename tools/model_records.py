@@ -59,7 +59,7 @@ def draw_codes(params, patterns, rng):
             delta_v = model.line_voltage(int(row["sum"]), params["k_u"], vdd)
             noise = rng.normal(0.0, params["sigma_n"], model.LATCHES)
             vth = model.thresholds(params, vcm) + mismatch + noise
-            codes[draw, index] = model.code(delta_v, vth, params["kick"])
+            codes[draw, index] = model.code(delta_v, vth, 0.0)
     return codes
 
 
@@ -102,7 +102,8 @@ def code_section(corners, records, patterns):
         "draw of sigma σ_j that stays with the column for all 24 patterns. Every conversion adds",
         "input noise, a normal draw of sigma σ_n for each latch. The pattern sets the line",
         "voltage u·s and the common mode VPRE + k_cm·VDD·n, and the code is the bubble-corrected",
-        "ones count of the seven comparisons, with the kick added to every threshold. The draws",
+        "ones count of the seven comparisons. The thresholds were found with the lines moving at the",
+        "strobe, so they hold the kick already and the table adds none. The draws",
         f"come from numpy's default_rng seeded with ({SEED}, corner index).",
         "",
         "A draw counts as exact when all 24 patterns give the ideal clipped code, and as within",
