@@ -176,14 +176,17 @@ def read_thresholds(folder):
             for cm in COMMON_MODES}
 
 
-def read_draws(folder):
-    """Thresholds of every mismatch draw of latches 0, 3 and 6, in volts."""
-    draws = {str(latch): [] for latch in DRAWN}
-    rows = [line.split() for line in (folder / "copies.txt").read_text().splitlines() if line.strip()]
+def read_draws(folder, latch):
+    """Thresholds of every mismatch draw of one latch, in volts."""
+    try:
+        rows = [line.split() for line in (folder / "copies.txt").read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{folder}/copies.txt: {error.strerror}") from error
+    draws = []
     for row in rows:
-        if len(row) != 3 or row[1] not in draws:
+        if len(row) != 3 or row[1] != str(latch):
             raise RecordError(f"{folder}/copies.txt: unexpected line {' '.join(row)!r}")
-        draws[row[1]].append(threshold(*read_record(folder / f"record{row[0]}.txt")))
+        draws.append(threshold(*read_record(folder / f"record{row[0]}.txt")))
     return draws
 
 
@@ -281,11 +284,14 @@ def block_record(run_dir, settings, header, netlist):
     thresholds = read_thresholds(folder)
     kick = read_kick(folder / "lines.txt", vdd)
 
-    # mismatch draws
-    folder = prepare(run_dir, "draws", (DECKS / "draws.sp").read_text(),
-                     mismatch_header(header), netlist)
-    simulate(folder, "draws")
-    draws = read_draws(folder)
+    # mismatch draws, a deck for each drawn latch
+    draws = {}
+    for latch in DRAWN:
+        name = f"draws{latch}"
+        folder = prepare(run_dir, name, (DECKS / f"{name}.sp").read_text(),
+                         mismatch_header(header), netlist)
+        simulate(folder, name)
+        draws[str(latch)] = read_draws(folder, latch)
 
     # noise
     folder = prepare(run_dir, "noise", (DECKS / "noise.sp").read_text(), header, netlist)

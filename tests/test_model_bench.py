@@ -110,10 +110,12 @@ def test_figures_print_volts_in_millivolts_and_lists_by_latch():
     assert len(lines) == 9
 
 
-# committed draw deck
-def test_draw_deck_is_the_generator_output():
-    deck = (ROOT / "benches/model/draws.sp").read_text()
-    draws = re.search(r"make_draws\.py (\d+)", deck.splitlines()[1]).group(1)
-    made = subprocess.run([sys.executable, str(ROOT / "benches/model/make_draws.py"), draws],
+# committed draw decks
+@pytest.mark.parametrize("latch", [0, 3, 6])
+def test_draw_deck_is_the_generator_output(latch):
+    deck = (ROOT / f"benches/model/draws{latch}.sp").read_text()
+    draws = re.search(r"make_draws\.py (\d+) (\d+)", deck.splitlines()[1]).groups()
+    assert draws[0] == str(latch)
+    made = subprocess.run([sys.executable, str(ROOT / "benches/model/make_draws.py"), *draws],
                           capture_output=True, text=True, check=True).stdout
     assert made == deck

@@ -19,7 +19,7 @@ VINP inp 0 0.6 ac 1
 VINN inn 0 0.6
 
 * two 100 kohm rhigh in series on their own, to show that the resistor model makes thermal noise
-VRH rha 0 0.1
+VRH rha 0 0.1 ac 1
 XRH1 rha rhb 0 rhigh w=0.5e-6 l=30.78e-6
 XRH2 rhb 0 0 rhigh w=0.5e-6 l=30.78e-6
 CRH rhb 0 10f
@@ -38,18 +38,18 @@ op
 let skew = v(xl3.oa) - v(xl3.ob)
 let common = (v(xl3.oa) + v(xl3.ob)) / 2
 let resistance = 0.1 / abs(i(vrh))
-echo $&skew $&common $&tap3 $&tap4 > balance.txt
+echo $&skew $&common > balance.txt
 echo $&resistance > rhigh.txt
 
 
 * latch spectra from 1 kHz to 100 GHz, output across the cross-coupled nodes
 noise v(xl3.oa, xl3.ob) vinp dec 20 1k 100g
-setplot noise1
+setplot previous
 wrdata latch_noise.txt onoise_spectrum inoise_spectrum
 
 * rhigh spectrum at the middle node, well below its pole
 noise v(rhb) vrh dec 5 1meg 10meg
-setplot noise3
+setplot previous
 wrdata rhigh_noise.txt onoise_spectrum
 .endc
 .end
