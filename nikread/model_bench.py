@@ -27,6 +27,9 @@ BOLTZMANN = 1.380649e-23
 KICK_BEFORE = 1e-9
 KICK_AFTER = 3e-9
 
+# least gain from INP to the outputs of a balanced latch in .noise (about 0.5 at tt)
+MIN_NOISE_GAIN = 0.05
+
 # parameters printed in mV
 VOLT_PARAMETERS = {"vpre", "vos", "sigma", "sigma_n", "kick", "dt"}
 
@@ -258,9 +261,15 @@ def read_noise(folder, temp):
         raise RecordError(f"noise: the latch did not settle at its balance point ({skew * 1e3:.1f} mV apart)")
 
     spectra = np.loadtxt(folder / "latch_noise.txt")
-    frequency, density = spectra[:, 0], spectra[:, 3]
+    frequency, output, density = spectra[:, 0], spectra[:, 1], spectra[:, 3]
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise RecordError("noise: the input spectrum holds a value that is not positive and finite")
+
+    # .noise finds its own operating point; a decided latch would show almost no gain
+    gain = float(output[0] / density[0])
+    if gain < MIN_NOISE_GAIN:
+        raise RecordError(f"noise: gain {gain:.3g} from INP at {frequency[0]:.0f} Hz, so the latch "
+                          "was not at its balance point in .noise")
     power = density ** 2
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
 

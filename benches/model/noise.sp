@@ -17,6 +17,8 @@ XL3 inp inn t3 t4 stb nw q3 qb3 vdd 0 latch
 CQ3 q3 0 5f
 VINP inp 0 0.6 ac 1
 VINN inn 0 0.6
+* Start both outputs at mid-supply, or the operating point can settle on a decided state.
+.nodeset v(xl3.oa)={vdd/2} v(xl3.ob)={vdd/2}
 
 * two 100 kohm rhigh in series on their own, to show that the resistor model makes thermal noise
 VRH rha 0 0.1 ac 1
@@ -40,7 +42,6 @@ let common = (v(xl3.oa) + v(xl3.ob)) / 2
 let resistance = 0.1 / abs(i(vrh))
 echo $&skew $&common > balance.txt
 echo $&resistance > rhigh.txt
-
 
 * latch spectra from 1 kHz to 100 GHz, output across the cross-coupled nodes
 noise v(xl3.oa, xl3.ob) vinp dec 20 1k 100g
