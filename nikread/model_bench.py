@@ -84,7 +84,7 @@ def prepare(run_dir, name, deck_text, header_text, netlist):
     shutil.copy(netlist, folder / "cells.spice")
     (folder / f"{name}.sp").write_text(deck_text)
 
-    # kit setup, one thread, project root for included parents
+    # add the kit's setup, one thread and the project root for included parents
     kit_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     try:
         init = kit_init.read_text()
@@ -144,6 +144,17 @@ def read_numbers(path, count=None):
     if not all(math.isfinite(value) for value in values):
         raise RecordError(f"{path}: a value is not finite")
     return values
+
+
+def load_table(path, columns):
+    """A numeric table written by wrdata, with the given number of columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from error
+    if data.shape[1] != columns or data.shape[0] < 2:
+        raise RecordError(f"{path}: expected {columns} columns and two rows or more, got {data.shape}")
+    return data
 
 
 def read_named(path, names):
@@ -221,12 +232,7 @@ def read_kick(path, vdd):
     The first strobe is left out, because the latches start it from the operating point's
     arbitrary outputs.
     """
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 30:
-        raise RecordError(f"{path}: expected 30 columns (time and value of STB and 14 lines)")
+    data = load_table(path, 30)
     time_points = data[:, 0]
     edges = strobe_edges(time_points, data[:, 1], vdd)
     if edges.size < 2:
@@ -250,7 +256,7 @@ def read_noise(folder, temp):
     pair must show its thermal noise first.
     """
     resistance = read_numbers(folder / "rhigh.txt", 1)[0]
-    rhigh = np.loadtxt(folder / "rhigh_noise.txt")
+    rhigh = load_table(folder / "rhigh_noise.txt", 2)
     expected = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * resistance / 4)
     ratio = float(rhigh[0, 1]) / expected
     if not 0.9 < ratio < 1.1:
@@ -260,12 +266,12 @@ def read_noise(folder, temp):
     if abs(skew) > 1e-3:
         raise RecordError(f"noise: the latch did not settle at its balance point ({skew * 1e3:.1f} mV apart)")
 
-    spectra = np.loadtxt(folder / "latch_noise.txt")
+    spectra = load_table(folder / "latch_noise.txt", 4)
     frequency, output, density = spectra[:, 0], spectra[:, 1], spectra[:, 3]
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise RecordError("noise: the input spectrum holds a value that is not positive and finite")
 
-    # .noise finds its own operating point; a decided latch would show almost no gain
+    # refuse a latch that .noise found decided, because it finds its own operating point
     gain = float(output[0] / density[0])
     if gain < MIN_NOISE_GAIN:
         raise RecordError(f"noise: gain {gain:.3g} from INP at {frequency[0]:.0f} Hz, so the latch "
@@ -280,12 +286,12 @@ def block_record(run_dir, settings, header, netlist):
     vdd = settings["SIGNOFF_VDD"]
     temp = settings["SIGNOFF_TEMP"]
 
-    # column law
+    # measure the column law
     folder = prepare(run_dir, "column", (DECKS / "column.sp").read_text(), header, netlist)
     simulate(folder, "column")
     column = read_named(folder / "column.txt", ("unit_mv", "cm_0_v", "cm_16_v"))
 
-    # thresholds at five common modes, taps and kick
+    # find the thresholds at five common modes, with the taps and the kick
     folder = prepare(run_dir, "thresholds", (DECKS / "thresholds.sp").read_text(), header, netlist)
     simulate(folder, "thresholds")
     taps = read_named(folder / "taps.txt", [name.lower() for name in TAPS])
@@ -293,7 +299,7 @@ def block_record(run_dir, settings, header, netlist):
     thresholds = read_thresholds(folder)
     kick = read_kick(folder / "lines.txt", vdd)
 
-    # mismatch draws, a deck for each drawn latch
+    # draw mismatch, a deck for each drawn latch
     draws = {}
     for latch in DRAWN:
         name = f"draws{latch}"
@@ -302,8 +308,9 @@ def block_record(run_dir, settings, header, netlist):
         simulate(folder, name)
         draws[str(latch)] = read_draws(folder, latch)
 
-    # noise
+    # estimate the latch's input noise
     folder = prepare(run_dir, "noise", (DECKS / "noise.sp").read_text(), header, netlist)
+    (folder / "bias.spice").write_text(f".param nw_bias={vdd - fbb:.6f}\n")
     log = simulate(folder, "noise")
     if "Using KLU" in log or "Using SPARSE" not in log:
         raise RecordError("noise: ngspice did not use its SPARSE solver, and KLU breaks .noise")
@@ -365,7 +372,7 @@ def main():
         say(str(error))
         return 1
 
-    # figures, only once every step has passed
+    # print the figures, only once every step has passed
     print(f"max_err_mv = {error_mv:.3f}")
     for line in figures(params):
         print(line)

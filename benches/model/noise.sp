@@ -7,10 +7,12 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSTB stb 0 {vdd}
 
-* ladder, replica and OTA on the latch's n-well
+* ladder for the taps; NW held where the loop settled in the threshold run
+* The OTA is left out because its operating point needs source stepping at sf_hot, which
+* leaves the latch decided. Its noise reaches both sides of the latch alike through NW.
+.include bias.spice
 XL en vpre vmid t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
-XREP vmid nw x en vdd 0 replica
-XO x vmid en nw vdd 0 ota
+VNW nw 0 {nw_bias}
 
 * latch 3 with its lines at its own tap voltages, so that both sides balance
 XL3 inp inn t3 t4 stb nw q3 qb3 vdd 0 latch
