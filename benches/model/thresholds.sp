@@ -205,14 +205,13 @@ foreach cm 0.45 0.525 0.6 0.675 0.75
         end
       end
     end
-    echo $cm $&conv >> strobes.txt
     delete all
     let conv = conv + 1
   end
 end
 echo conversions $&conv
 
-* lines and strobe of the whole transient, for the kick
+* write the lines and strobe of the whole transient, for the kick
 if stopped = 0
   wrdata lines.txt v(stb) v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(inp4) v(inn4) v(inp5) v(inn5) v(inp6) v(inn6)
 end
