@@ -43,13 +43,18 @@ def say(message):
 def environment():
     """The signoff settings the bench needs, refusing a run that lacks any."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_TEMP")
+             "SIGNOFF_VDD", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RecordError(f"not set: {', '.join(missing)}")
     settings = {name: os.environ[name] for name in names}
     settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
     settings["SIGNOFF_TEMP"] = float(settings["SIGNOFF_TEMP"])
+
+    # check signoff's ngspice setup (kit models, one thread, the project root)
+    init = Path(settings["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not init.is_file():
+        raise RecordError(f"{init}: no ngspice setup")
     return settings
 
 
@@ -75,7 +80,7 @@ def mismatch_header(text):
 
 
 def prepare(run_dir, name, deck_text, header_text, netlist):
-    """A clean folder for one deck, with its header, cells and the kit's ngspice setup."""
+    """A clean folder for one deck, with its header and cells."""
     folder = run_dir / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -83,15 +88,6 @@ def prepare(run_dir, name, deck_text, header_text, netlist):
     (folder / "header.spice").write_text(header_text)
     shutil.copy(netlist, folder / "cells.spice")
     (folder / f"{name}.sp").write_text(deck_text)
-
-    # add the kit's setup, one thread and the project root for included parents
-    kit_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    try:
-        init = kit_init.read_text()
-    except OSError as error:
-        raise RecordError(f"{kit_init}: {error.strerror}") from error
-    init += f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
-    (folder / ".spiceinit").write_text(init)
     return folder
 
 
@@ -99,9 +95,8 @@ def simulate(folder, name):
     """Run one deck, refusing any ngspice error, stop or missed search."""
     before = os.times()
     wall = time.monotonic()
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                  stdout=log, stderr=subprocess.STDOUT)
     after = os.times()
     text = (folder / "run.log").read_text(errors="replace")
