@@ -237,7 +237,7 @@ offset            158 s                5 (2.5 ns step, separate run of five)
 cmshift           140 s                5 (2.5 ns step, separate run of five)
 sigma             16.7 s               150, on the whole core since R20
 colgain           75 s                 5
-model             3.4 min (max 3.6)    5 (separate runs, see below)
+model             3.5 min (max 4.1)    5 (separate runs, see below)
 seq               26 s                 5
 loopstart         16 s                 5
 well              16 s                 5
@@ -248,8 +248,8 @@ logic_tb          about 1 s            1, and 1 more under the planted encoder f
 logic_flow        about 75 s           1 (earlier run)
 ================  ===================  ==============================================
 
-The model line is the CPU time of ``signoff sim signoff/nikread.toml model --corner CORNER``
-at each of the five corners, one run a corner on a machine shared with other runs, 17
+The model line is the CPU time of the model bench under ``signoff sim`` at each of the five
+corners on commit a351729, one run a corner on a machine shared with other runs, 17
 CPU-minutes for all five. The block simulations take nearly all of it (at tt the column law
-16 s, the thresholds 105 s, the three draw decks 31 s each and the noise under 1 s), and the
-fit takes under a second.
+17 s, the thresholds 114 s, the three draw decks 32 to 33 s each and the noise under 1 s), and
+the fit takes under a second.
