@@ -48,8 +48,11 @@ def environment():
     if missing:
         raise RecordError(f"not set: {', '.join(missing)}")
     settings = {name: os.environ[name] for name in names}
-    settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
-    settings["SIGNOFF_TEMP"] = float(settings["SIGNOFF_TEMP"])
+    try:
+        settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
+        settings["SIGNOFF_TEMP"] = float(settings["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise RecordError(f"supply or temperature is not a number: {error}") from error
 
     # check signoff's ngspice setup (kit models, one thread, the project root)
     init = Path(settings["SPICE_USERINIT_DIR"]) / ".spiceinit"

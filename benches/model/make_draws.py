@@ -171,7 +171,7 @@ def deck(latch, draws):
     for copy, (latch, draw) in enumerate(copies):
         text.append(COPY.format(copy=copy, latch=latch, mirror=7 - latch, draw=draw))
 
-    # copy list, tap differences and bracket centres
+    # list the copies and their tap differences
     references = []
     for copy, (latch, draw) in enumerate(copies):
         references.append(f"echo {copy} {latch} {draw} >> copies.txt")
