@@ -212,6 +212,17 @@ Whole circuit at ss_cold
    ran through. The step before the edge, not the first step after it, decides whether the
    run stops, so the column bench now takes a largest step of 5 ns.
 
+   In the whole run on commit 2eeb4a5 (``../shared/tools/ci-clean``, schematic) all five
+   ss_cold samples ran through for the first time, 5.0 to 5.2 uW, every code within 1 LSB
+   with 8 to 11 low-density patterns one code nearer zero. Five other samples stopped
+   instead: ff_hot samples 1, 3 and 5 (30.5, 28.25 and 8.5 us), fs_cold sample 4 (28.25 us)
+   and tt sample 4 (35.5 us). In scratch copies, ff_hot sample 5 ran through with a 10 ns step
+   and rshunt=1e12, which stopped ss_cold sample 1 at 9 us again. Which setting avoids the
+   NaN iterate varies from run to run, so no one setting was found for all 25. Running a
+   stopped transient again with another step inside the deck works in ngspice, but the run
+   would still give no figure, because signoff voids a run whose log holds an ngspice error,
+   and 'Timestep too small' is one. whole_corners stays pending with the stops listed.
+
 Decision time on the drawn core
    The first extracted run had thresholds offset by 180 to 480 mV, and some latches never
    switched, because OA's riser ran beside STBD (9.2 fF against 0.3 fF on OB). Mirrored
