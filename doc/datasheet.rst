@@ -10,7 +10,10 @@ biases the shared n-well of their PMOS quads.
 The offset and outer-tap shift figures come from ``signoff sim signoff/nikread.toml offset
 --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and the same for cmshift, with the
 benches' 2.5 ns largest step. Every other figure below comes from ``make test`` (``signoff run`` on signoff/core.toml and
-signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. Figures marked
+signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. The count of column runs
+that stopped comes from the whole run on commit 2eeb4a5 (``../shared/tools/ci-clean``), after
+the column bench took a 5 ns largest step, and the threshold model's figures from the model
+bench's own run named in its section. Figures marked
 "extracted" come from the drawn core's extracted netlist (core.toml). All others come from the
 schematic (sg13_lv devices, junction areas, no wire loads inside the core), because nikread.toml
 still judges the comparator rows on the latch and replica schematics. Where a row is not met, the
@@ -46,7 +49,7 @@ patterns of 24 with a wrong code                    5 (missed),      --         
                                                     active cells
 largest code error, five corners, 5 mismatch        1 LSB            1 LSB where the  1 LSB
 samples each                                                         run finished;
-                                                                     9 of 25 runs
+                                                                     5 of 25 runs
                                                                      stopped (open)
 unit of sum at 0.6 V common mode                    66.5 mV          +11.6 % ss_cold  +-3.5 %
                                                                      (missed)
@@ -71,8 +74,8 @@ outer-tap shift, 0.45 to 0.75 V                     154 mV           202 mV sf_h
                                                     (missed)         (missed)
 decision time, 10 mV, 1.14 V, 0 C, schematic        2.34 ns          4.45 ns ss_cold  5 ns
                                                     (0.75 V)         (0.45 V)
-decision time, 10 mV, 1.14 V, 0 C, extracted        8.63 ns          13.26 ns         5 ns
-                                                    (0.75 V)         ss_cold (missed)
+decision time, 10 mV, 1.14 V, 0 C, extracted        8.63 ns          13.3 ns ss_cold  5 ns
+                                                    (0.75 V)         (missed)
 ==================================================  ===============  ===============  =======
 
 The sigma figures are the sample standard deviations of the 30 runs at each corner. The
@@ -108,6 +111,66 @@ one cell           0.18 uW at full       colgain bench
                    activity
 whole read-out     7.33 uW               column bench, mean of the 24 patterns
 =================  ====================  ================================================
+
+Threshold model
+---------------
+
+nikread.model describes each latch's threshold as V_th,j(VCM) = g(VCM)·(T_j − T_(7−j)) +
+V_os,j, with g(VCM) = 1 + a1·(VCM − 0.6) + a2·(VCM − 0.6)² fitted to the outer latches at 0.45,
+0.6 and 0.75 V and V_os,j taken at 0.6 V. The line voltage is u·s with u = k_u·VDD, and the
+common mode is VPRE + k_cm·VDD·n for n active cells. The model bench (``python3 -m
+nikread.model_bench``, the command bench ``model``) simulates the blocks at each corner: the
+seven latches bisected side by side at five common modes with the loop closed, ten mismatch
+draws each of latches 0, 3 and 6, the noise of latch 3 balanced with STB high, and the first
+four conversions of the column-law circuit. It fits the model on 0.45, 0.6 and 0.75 V and
+compares it with the transistors at 0.525 and 0.675 V.
+
+The figures below come from ``signoff sim signoff/nikread.toml model --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot -j 5 --out build/mrun`` on commit 7bdfd22, schematic.
+
+========================================  ======  =======  ======  =======  ======  =======
+figure                                    tt      ss_cold  ff_hot  fs_cold  sf_hot  limit
+========================================  ======  =======  ======  =======  ======  =======
+largest model error, 0.525 and 0.675 V    7.8     7.8      4.6     4.0      8.6     20 mV
+common-mode step k_cm                     0.0167  0.0176   0.0161  0.0174   0.0163  0.0118
+                                                                                    to
+                                                                                    0.0196
+σ of latch 0, 3, 6 (10 draws), mV         7.4,    10.3,    7.3,    10.9,    5.8,    --
+                                          10.1,   10.8,    8.8,    10.5,    8.8,
+                                          11.9    15.3     10.5    14.3     10.0
+input noise σ_n (estimate), mV            3.1     3.2      3.2     2.7      3.5     --
+========================================  ======  =======  ======  =======  ======  =======
+
+The noise figure integrates the input-referred spectrum of the balanced latch from 1 kHz to
+100 GHz, so it is an upper estimate. The planted fault cell_drop_plate_size (the drop plate
+sections drawn at the lift sections' size) flattens the column's common mode and takes k_cm out
+of its row.
+
+Error budget
+------------
+
+The model's budget at the outer tap, in mV referred to the input, from the same run
+(``make model-records MODEL_RUN=build/mrun/spec/model``, which writes doc/model_records.rst
+with the code table over 300 draws and the thresholds in 10 mV steps of common mode):
+
+=========================  =====  =======  ======  =======  ======
+source                        tt  ss_cold  ff_hot  fs_cold  sf_hot
+=========================  =====  =======  ======  =======  ======
+systematic offset            1.5     18.5    10.5     10.5    15.5
+common-mode shift          139.1    175.6   102.7    107.3   155.4
+column gain                  8.6     24.7     2.9     22.6     0.9
+kick                         4.2      3.2     4.7      4.4     4.1
+noise (3 sigma)              9.3      9.7     9.6      8.2    10.5
+mismatch (3.6 sigma)        43.0     55.1    37.8     51.6    36.0
+total                      197.4    277.9   159.9    197.0   213.4
+=========================  =====  =======  ======  =======  ======
+
+Every corner passes 96 mV, and at every corner the common-mode shift of the first-cut latch is
+the largest source. The budget counts that shift over the whole 0.45 to 0.75 V, while the outer
+thresholds are reached only from about 0.5 V, where three or more cells are active. The model's
+code table over 300 draws a corner reads every pattern within 1 LSB at every corner, and exact
+codes in 122 draws of 300 at fs_cold and none at the other corners, because the low-density
+patterns read one code nearer zero, as on the transistors.
 
 Layout
 ------
@@ -154,7 +217,9 @@ whose NW settles last.
 The column bench of that run gives the code of each of the 24 patterns at tt against its ideal
 clipped sum.
 
-The plot of thresholds against the input common mode reads the model bench's run folders
-(blocks.json and fit.json at each corner). No run of the model bench exists yet, so that plot
-is not shown, and ``make plots`` writes the other three and then fails on the missing model
-folder.
+.. image:: thresholds.png
+
+The model bench gives the thresholds of the seven latches against the input common mode, the
+model's lines through the transistor points, from ``signoff sim signoff/nikread.toml model
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 5 --out build/mrun`` on commit 7bdfd22
+(schematic), plotted with ``make plots PLOTS_RUN=build/mrun ONLY=thresholds``.

@@ -63,22 +63,22 @@ Threshold j lies at (j - 3.5) x 64 mV, so the code is the column sum clipped to 
 ## Results
 
 <!-- results start: made by tools/results.py, do not edit by hand -->
-Made by `signoff run signoff/nikread.toml` on commit 1527c80. The Status column says which netlist each figure comes from.
+Made by `signoff run signoff/nikread.toml` on commit 2eeb4a5. The Status column says which netlist each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole circuit, transistors, typical: patterns of the 24 whose code is not the ideal clipped code | at most 0 | 5 | patterns | tt | 5 | 5 | missed on the schematic |
 | whole circuit, transistors, every corner with fixed-seed mismatch: largest code error over the 24 patterns | at most 1 |  | LSB |  |  |  | not measured |
-| comparator systematic offset, 0.6 V common mode, worst of the seven taps, body-control loop closed | at most 30 |  | mV |  |  |  | not measured |
-| outer-tap threshold shift over 0.45 to 0.75 V input common mode | at most 25 |  | mV |  |  |  | not measured |
+| comparator systematic offset, 0.6 V common mode, worst of the seven taps, body-control loop closed | at most 30 | 22.5 | mV | sf_hot vcm=0.6 | 5.5 | 22.5 | met on the schematic |
+| outer-tap threshold shift over 0.45 to 0.75 V input common mode | at most 25 | 202 | mV | sf_hot | 107 | 202 | missed on the schematic |
 | comparator offset sigma at the mid tap, untrimmed | at most 10 |  | mV |  |  |  | not measured |
 | stretch: comparator offset sigma at the mid tap | at most 7 |  | mV |  |  |  | not measured (stretch) |
 | decision time at 10 mV overdrive, 1.14 V and 0 C, input common mode 0.45 and 0.75 V | at most 5 | 4.45 | ns | ss_cold temp=0 vcm=0.45 vdd=1.14 | 1.99 | 4.45 | met on the schematic |
 | body-control loop phase margin | at least 50 |  | deg |  |  |  | not measured |
 | n-well settled after enable (start-up of the body-control loop) | at most 20 | 10.71 | us | fs_cold | 4.0791 | 10.71 | met on the schematic |
 | n-well junction current with the loop settled, at 85 C | at most 100 | 12.24 | nA | fs_cold temp=85 | 0.1225 | 12.24 | met on the schematic |
-| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 7.326 | uW | tt | 7.326 | 7.326 | met on the schematic |
-| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 7.326 | uW | tt | 7.326 | 7.326 | met on the schematic (stretch) |
+| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 7.325 | uW | tt | 7.325 | 7.325 | met on the schematic |
+| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 7.325 | uW | tt | 7.325 | 7.325 | met on the schematic (stretch) |
 | largest difference between model and transistor thresholds, all taps, fitted at the same corner | at most 20 |  | mV |  |  |  | not measured |
 | self-checking bench of the encoder against its reference model | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -102,28 +102,29 @@ Made by `signoff run signoff/nikread.toml` on commit 1527c80. The Status column 
 | OTA supply current with the loop settled | at most 1.2 | 1.0566 | uA | tt | 1.0566 | 1.0566 | met on the schematic |
 <!-- results end -->
 
-The table above is nikread.toml's, from the whole run on commit 1527c80. After that run the
-offset and cmshift benches took a 2.5 ns largest step, and their five runs each finished: the
-systematic offset is 5.5 to 22.5 mV (met) and the outer-tap shift 107 to 202 mV (missed), as
-doc/datasheet.rst gives. Its comparator rows are still judged on the schematic core,
-because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges the
-drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
+The table above is nikread.toml's, from the whole run on commit 2eeb4a5 (`../shared/tools/ci-clean`),
+which did not hold the model bench yet. Its comparator rows are judged on the schematic core,
+because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges
+the drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
 netlist. A row marked "not measured" had a run that gave no figure, and it stands on the pending
-list with its reason. The main open items are these:
+list with its reason. The model bench, run at the five corners on commit 7bdfd22 with
+`signoff sim signoff/nikread.toml model`, meets model_agreement at every corner (4.0 to 8.6 mV
+against 20 mV, schematic); doc/datasheet.rst gives its figures and the error budget. The main
+open items are these:
 
-- The outer-tap threshold shift over the common-mode range (136 to 202 mV) is far above its
-  limit with the released first-cut latch, and the same spread makes codes of plus and minus 2
-  and 3 read one code nearer zero at 2 to 5 active cells, so whole_typ fails with the 24
-  patterns that span the density range. Fifteen third-cut attempts are recorded in
-  doc/comparator.rst, and none was released.
+- The outer-tap threshold shift over the common-mode range (103 to 176 mV in the model bench,
+  107 to 202 mV in the cmshift bench) is far above its limit with the released first-cut
+  latch, and the same spread makes codes of plus and minus 2 and 3 read one code nearer zero at
+  2 to 5 active cells, so whole_typ fails with the 24 patterns that span the density range.
+  Fifteen third-cut attempts are recorded in doc/comparator.rst, and none was released. The
+  error budget at the outer tap passes 96 mV at every corner for the same reason.
 - The drawn core decides in 6.8 to 13.3 ns on its extracted netlist against 5 ns, because of
-  the wiring on the latch's inner nodes (doc/layout.rst).
+  the wiring on the latch's inner nodes (doc/layout.rst), and a scratch whole-circuit run on the
+  extracted core reads 11 of the 24 codes wrong at tt.
 - The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
   and sf_hot. doc/comparator.rst gives the analysis.
-- Whole-circuit runs at ss_cold stop with 'timestep too small' at the bench's 10 ns largest
-  step. A 5 ns step runs them through, at 1.7 times the CPU time (doc/design_notes.rst).
-- The threshold model and its error budget (nikread/model.py) have no figures yet, because
-  they need a run of the model bench.
+- With the column bench's 5 ns largest step every ss_cold run finishes, but 5 of the 25
+  mismatch runs at other corners stop with 'timestep too small' (doc/design_notes.rst).
 
 ## Tools
 
