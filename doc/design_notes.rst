@@ -256,6 +256,35 @@ Crossings
    offset reaches 32.5 mV with ss transistors at 0 C and 1.26 V, and ff transistors at 0 C
    and 1.14 V rest the loop on its clamp. Both stay on the pending list.
 
+Threshold model
+---------------
+
+Model bench search that never advanced
+   The first threshold run stopped after six conversions, because ngspice's ``if`` does not
+   expand ``n{$j}`` and looked for a vector of that literal name. The deck now writes
+   ``n$j``. The operating point also kept only the saved nodes, so the taps and supply could
+   not be read until the deck saved them too.
+
+Latch decided in the noise deck
+   At ss_cold the noise deck's operating point went through gmin stepping and settled on a
+   decided latch (outputs 1.14 V apart), which gives an input-referred noise with no meaning.
+   At sf_hot the OTA's operating point needed source stepping and did the same. The deck now
+   sets both outputs to half the supply with ``.nodeset`` and holds NW at the value the loop
+   settled to in the threshold run, and the bench refuses a latch whose gain from INP is below
+   0.05 (a decided latch showed 3.7e-6, a balanced one about 0.45). σ_n at the other corners
+   did not change.
+
+Mismatch draws in one transient
+   Thirty latch copies in one transient took 130 s of CPU against 35 s for ten copies of one
+   latch, because the copies decide at different instants and each one's edge cuts the step
+   for all. Each drawn latch now has its own deck with ten copies, searched to 2 mV.
+
+Kick counted twice
+   The model first added the kick to every threshold in its code table, while the
+   thresholds had been found with the lines moving at the strobe, so the kick was in them
+   already, and the sign was that of a threshold shift, not of the line movement. The code now
+   adds the kick to the line voltage, and the code table adds none.
+
 Run times
 ---------
 

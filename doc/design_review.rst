@@ -56,7 +56,8 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - Fails the corner row.
      - Design targets tighter than the rows (systematic 15 mV, common-mode shift 15 mV, sigma
        7 mV).
-     - Error budget of the threshold model (not built yet, pending); whole_corners.
+     - Error budget of the threshold model at each corner (datasheet, section Error budget):
+       197 to 278 mV with the first-cut latch, led by its common-mode shift; whole_corners.
    * - R6
      - Kickback from six early latches puts about 12 mV on each 675 fF line, in opposite
        directions, against a 32 mV margin.
@@ -185,8 +186,11 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - The threshold model cannot take its mismatch from another bench's run, and the
        outer taps refer the pair's mismatch through g.
      - Error budget passes falsely.
-     - The model bench makes its own fixed-seed draws. The model is not built yet.
-     - Pending (threshold model).
+     - The model bench makes its own fixed-seed draws, ten of each of latches 0, 3 and 6
+       at every corner (σ_6 of 10.0 to 15.3 mV against σ_3 of 8.8 to 10.8 mV), and the
+       budget takes the larger outer σ.
+     - model bench at five corners (``signoff sim signoff/nikread.toml model``); error budget
+       in the datasheet.
    * - R22
      - Decision time has no room for extraction.
      - Fails decision_time once extracted.
