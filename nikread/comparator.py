@@ -30,7 +30,10 @@ def check_search(folder):
     if os.path.exists(stopped):
         with open(stopped) as handle:
             fields = handle.read().split()
-        when = f" at {float(fields[0]) * 1e6:.3f} us" if fields else ""
+        try:
+            when = f" at {float(fields[0]) * 1e6:.3f} us" if fields else ""
+        except ValueError:
+            when = f" (unreadable time {fields[0]!r})"
         raise RecordError(f"the transient stopped{when} (simulator stop), so the run gives no figure")
     missed = os.path.join(folder, "missed.txt")
     if os.path.exists(missed):

@@ -72,6 +72,16 @@ def test_stopped_transient_fails_as_a_stop(tmp_path, capsys):
     assert "stopped at 9.123 us (simulator stop)" in captured.err
 
 
+def test_garbled_stop_record_still_fails_as_a_stop(tmp_path, capsys):
+    shutil.copytree(CASES / "cmshift", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "stopped.txt").write_text("stopped\n")
+    assert main(["cmshift", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "outer_shift_mv" not in captured.out
+    assert "unreadable time 'stopped'" in captured.err
+    assert "Traceback" not in captured.err
+
+
 def test_missed_search_fails_as_a_miss(tmp_path, capsys):
     shutil.copytree(CASES / "offset", tmp_path, dirs_exist_ok=True)
     (tmp_path / "missed.txt").write_text("0\n")
