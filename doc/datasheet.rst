@@ -11,7 +11,7 @@ The offset and outer-tap shift figures come from ``signoff sim signoff/nikread.t
 --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and the same for cmshift, with the
 benches' 2.5 ns largest step. Every other figure below comes from ``make test`` (``signoff run`` on signoff/core.toml and
 signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. The count of column runs
-that stopped comes from the whole run on commit 2eeb4a5 (``../shared/tools/ci-clean``), after
+that stopped comes from the whole runs on commits 2eeb4a5 and 42eb8be (``../shared/tools/ci-clean``), after
 the column bench took a 5 ns largest step, and the threshold model's figures from the model
 bench's own run named in its section. Figures marked
 "extracted" come from the drawn core's extracted netlist (core.toml). All others come from the
@@ -125,8 +125,9 @@ draws each of latches 0, 3 and 6, the noise of latch 3 balanced with STB high, a
 four conversions of the column-law circuit. It fits the model on 0.45, 0.6 and 0.75 V and
 compares it with the transistors at 0.525 and 0.675 V.
 
-The figures below come from ``signoff sim signoff/nikread.toml model --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot -j 5 --out build/mrun`` on commit 7bdfd22, schematic.
+The figures below come from the model bench in the whole run on commit 42eb8be (``make test``
+under ``../shared/tools/ci-clean``), schematic. A separate run of the bench alone on commit
+7bdfd22 gave the same figures to the last digit.
 
 ========================================  ======  =======  ======  =======  ======  =======
 figure                                    tt      ss_cold  ff_hot  fs_cold  sf_hot  limit
@@ -150,7 +151,7 @@ Error budget
 ------------
 
 The model's budget at the outer tap, in mV referred to the input, from the same run
-(``make model-records MODEL_RUN=build/mrun/spec/model``, which writes doc/model_records.rst
+(``make model-records`` on that run's folder, which writes doc/model_records.rst
 with the code table over 300 draws and the thresholds in 10 mV steps of common mode):
 
 =========================  =====  =======  ======  =======  ======
@@ -194,13 +195,11 @@ another run with ``PLOTS_RUN=FOLDER PLOTS_NAME="COMMAND"`` and make one plot wit
 ``ONLY=NAME`` (loop, startup, codes or thresholds). A missing folder or file stops the plot
 with its name. The core's layout picture above comes from layout/plot.py instead.
 
-The three plots below come from one run on commit 743f6e8, on the schematic. Without mismatch
-samples the column bench runs at tt alone, and the loop and loopstart benches run at all five
-corners::
+The four plots below come from the whole run on commit 42eb8be (``make test`` under
+``../shared/tools/ci-clean``), on the schematic, with its run folder copied to
+build/signoff/nikread::
 
-    signoff sim signoff/nikread.toml loop loopstart column --samples 0 -j 2 --out build/plots_run
-    make plots PLOTS_RUN=build/plots_run \
-      PLOTS_NAME="signoff sim signoff/nikread.toml loop loopstart column --samples 0 -j 2 --out build/plots_run, commit 743f6e8"
+    make plots PLOTS_NAME="signoff run signoff/nikread.toml (make test under ../shared/tools/ci-clean), commit 42eb8be"
 
 .. image:: loop_gain.png
 
@@ -219,7 +218,5 @@ clipped sum.
 
 .. image:: thresholds.png
 
-The model bench gives the thresholds of the seven latches against the input common mode, the
-model's lines through the transistor points, from ``signoff sim signoff/nikread.toml model
---corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 5 --out build/mrun`` on commit 7bdfd22
-(schematic), plotted with ``make plots PLOTS_RUN=build/mrun ONLY=thresholds``.
+The model bench of that run gives the thresholds of the seven latches against the input common
+mode, the model's lines through the transistor points.

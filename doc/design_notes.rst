@@ -212,6 +212,12 @@ Whole circuit at ss_cold
    ran through. The step before the edge, not the first step after it, decides whether the
    run stops, so the column bench now takes a largest step of 5 ns.
 
+   ngspice's default reltol=1e-3 with the 5 ns step gave the same 24 codes at tt, 0.7 % less
+   power and 0.6 times the time points, but in a sweep of the five corners with their five
+   samples at least 11 of 30 runs stopped (``signoff sim signoff/nikread.toml column --corner
+   tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 5``, stopped after 15 minutes), so the bench keeps
+   the configuration's 1e-4.
+
    In the whole run on commit 2eeb4a5 (``../shared/tools/ci-clean``, schematic) all five
    ss_cold samples ran through for the first time, 5.0 to 5.2 uW, every code within 1 LSB
    with 8 to 11 low-density patterns one code nearer zero. Five other samples stopped
@@ -320,3 +326,12 @@ corners on commit a351729, one run a corner on a machine shared with other runs,
 CPU-minutes for all five. The block simulations take nearly all of it (at tt the column law
 17 s, the thresholds 114 s, the three draw decks 32 to 33 s each and the noise under 1 s), and
 the fit takes under a second.
+
+Since commit 2eeb4a5 the column bench takes a 5 ns largest step, and its runs take about 1.7
+times as long. Both configurations now run side by side (the Makefile's signoff target), so that
+core.toml's ten extracted decision runs fill the cores that nikread.toml's last runs leave idle.
+The whole ``../shared/tools/ci-clean`` run took 58 minutes on commit 2eeb4a5, on a machine that
+ran other simulations at the same time, and 61 minutes on commit 42eb8be, alone, where the
+planted plate fault reran the model bench at all five corners one after another (11 of the 61
+minutes). The model_cm_step row, which that fault targets, now holds at tt only, so the fault
+reruns one corner.
