@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from nikread.comparator import check_search
 from nikread.thresholds import RecordError, read_record, threshold
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,13 +113,10 @@ def simulate(folder, name):
               or "timestep too small" in line.lower()]
     if errors:
         raise RecordError(f"{name}: {errors[0]} ({len(errors)} such lines in {folder}/run.log)")
-    if (folder / "stopped.txt").exists():
-        when = (folder / "stopped.txt").read_text().split()
-        at = f" at {float(when[0]) * 1e6:.3f} us" if when else ""
-        raise RecordError(f"{name}: the transient stopped{at} (simulator stop), so the run gives no figure")
-    if (folder / "missed.txt").exists():
-        cases = [line.strip() for line in (folder / "missed.txt").read_text().splitlines() if line.strip()]
-        raise RecordError(f"{name}: the search missed {len(cases)} threshold(s) ({'; '.join(cases)})")
+    try:
+        check_search(folder)
+    except RecordError as error:
+        raise RecordError(f"{name}: {error}") from error
 
     cpu = (after.children_user + after.children_system
            - before.children_user - before.children_system)

@@ -19,7 +19,7 @@ from PIL import Image, PngImagePlugin
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nikread import column, loopgain  # noqa: E402
+from nikread import column, loopgain, model  # noqa: E402
 from nikread.thresholds import RecordError  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "nikread"
@@ -317,8 +317,7 @@ def model_corner(run, corner):
 
 def model_threshold(parameters, difference, offset, common_mode):
     a1, a2, _ = parameters
-    gain = 1 + a1 * (common_mode - 0.6) + a2 * (common_mode - 0.6) ** 2
-    return gain * difference + offset
+    return model.threshold(common_mode, difference, offset, a1, a2)
 
 
 def plot_thresholds(run, run_name, out):
