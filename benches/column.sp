@@ -10,6 +10,13 @@ VDD vdd 0 {vdd}
 VCLK clk_src 0 PULSE(0 {vdd} 0 0.3n 0.3n 124.7n 250n)
 RCLK clk_src CLK 200
 
+* Simulator aid, drives nothing: its corners put time points 2.5 and 1.4 ns before every rising
+* clock edge, so that no long step ends on the edge. Without it some runs stopped with
+* 'timestep too small' at the first step after a rising edge (design notes, Runs that give no
+* figure).
+VAID aid 0 PULSE(0 1 247.5n 0.1n 0.1n 1n 250n)
+RAID aid 0 1k
+
 * read-out
 Xdut A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
 + W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
@@ -39,10 +46,9 @@ XCCAP CAP 0 cparasitic c=12f
 set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2) v(xdut.lp) v(xdut.ln) i(vdd)
 
-* Take at most 5 ns a step. With 10 ns the ss_cold runs stopped with 'timestep too small' at
-* the clock edge at 9 us, and 5 or 6 ns ran through (design notes, Stops at the first step of
-* an edge). This is a simulator setting and costs about 1.7 times the time points.
-tran 1n 37u 0 5n
+* Take at most 10 ns a step. The aid above keeps the step short into each rising clock edge,
+* so the step elsewhere can be 10 ns.
+tran 1n 37u 0 10n
 let charge = integ(-i(vdd))
 wrdata column.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(d0) v(d1) v(d2)
 + v(xdut.lp) v(xdut.ln) charge

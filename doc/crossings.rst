@@ -69,6 +69,9 @@ offset     4     109 s
 column     2     7.2 min
 =========  ====  ==========
 
+The later column rerun at all four crossings (Results) took about 15 minutes a run, two at a
+time beside other simulations.
+
 Results
 -------
 
@@ -78,20 +81,39 @@ and the corners of commit d3a0d69. A limit marked "locked" is a row of the speci
 others are the project's own rows in signoff/nikread.toml. "tt only" marks a row that holds its
 budget at the typical corner alone, so a crossing above it misses no limit.
 
-The crossings stop or miss a row in the cases below. Every other row that applies at a crossing
-holds there.
+The column and decision benches were run again at the crossings once the column bench took its
+clock-edge aid (Design notes, Runs that give no figure), with ``signoff sim
+crossings/crossings.toml column --corner ff_hot_low,ss_cold_high,ff_hot_wcs,ss_cold_bcs
+--samples 0 -j 2`` and ``signoff sim crossings/crossings.toml decision --corner ss_cold_bcs
+--samples 0 -j 2`` on the circuits of commit 2f24b3d. Their figures below come from those runs.
+
+The crossings miss a row in the cases below. Every other row that applies at a crossing holds
+there.
 
 ========  ===============  ===============================================  =================================
 bench     corner           result                                           row, limit
 ========  ===============  ===============================================  =================================
 offset    ss_cold_high     missed, 32.5 mV at latch 0                       offset_systematic, 30 mV (locked)
-decision  ss_cold_bcs      stopped at 0.45 and 0.75 V, no figure            decision_time, 5 ns (locked)
-column    ff_hot_wcs       stopped at 23.5 us, as the locked ff_hot does    whole_corners, 1 LSB (locked)
-column    ss_cold_bcs      stopped at 9.000 us, as the locked ss_cold does  whole_corners, 1 LSB (locked)
 colgain   ss_cold_high     missed, +10.60 %                                 column_gain, 3.5 %
 colgain   ss_cold_bcs      missed, +9.61 %                                  column_gain, 3.5 %
 loop      ff, 1.14 V, 0 C  on the lower clamp, no phase margin              no row runs the loop there
 ========  ===============  ===============================================  =================================
+
+.. table:: Whole circuit on the 24 patterns (BENCH column, schematic)
+
+   ============  ===========  ==================  ========
+   corner        code_errors  max_code_error_lsb  power_uw
+   ============  ===========  ==================  ========
+   limit         0 tt only    1 max, locked       12 tt only
+   ff_hot_low    3            1                   9.00
+   ss_cold_high  5            1                   6.71
+   ff_hot_wcs    3            1                   9.86
+   ss_cold_bcs   9            1                   6.14
+   ============  ===========  ==================  ========
+
+Every column run at the crossings now runs through, and every code lies within 1 LSB. Each
+pattern that reads wrong has 2 to 5 active cells and reads one code nearer zero, as at the locked
+corners (R23 of the design review).
 
 .. table:: Sequencer driving the column (BENCH seq, schematic)
 
@@ -196,16 +218,12 @@ At ss_cold_high the well bench runs slow transistors at 1.26 V and 85 C, and the
    ff_hot_low    2.48                 1.93
    ss_cold_high  4.44                 3.39
    ff_hot_wcs    2.48                 1.93
-   ss_cold_bcs   stopped              stopped
+   ss_cold_bcs   4.44                 3.40
    ============  ===================  ===================
 
-At ss_cold_bcs both runs stopped with 'timestep too small' (node "en"), at 37.5 us (0.45 V) and
-39.1 us (0.75 V), so the row has no figure there. 37.5 us is where the search pauses in a reset
-phase and steps the input, and 39.1 us is a strobe's rising edge. It is the stop that Design notes
-(Decision bench at ss_cold and 0.45 V) describes, with its cause not found. The edges timed before
-the stops took 3.09 to 4.18 ns (latches 0 to 2, 0.45 V) and 2.15 to 3.04 ns (latches 0 to 3, 0.75
-V). The same process with wcs passives (ss_cold_high) finishes. The passives barely move the
-decision at ff, where bcs and wcs give the same times to 0.01 ns.
+On commit 28e122a both ss_cold_bcs runs had stopped with 'timestep too small'. With the decision
+bench's present 5 ns step they finish (the rerun above). The passives barely move the decision,
+which takes the same times to 0.01 ns at ff with bcs and wcs and at ss with both.
 
 .. table:: Systematic offset at 0.6 V (BENCH offset, schematic)
 

@@ -10,10 +10,11 @@ biases the shared n-well of their PMOS quads.
 The offset and outer-tap shift figures come from ``signoff sim signoff/nikread.toml offset
 --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and the same for cmshift, with the
 benches' 2.5 ns largest step. Every other figure below comes from ``make test`` (``signoff run`` on signoff/core.toml and
-signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. The count of column runs
-that stopped comes from the whole runs on commits 2eeb4a5 and 42eb8be (``../shared/tools/ci-clean``), after
-the column bench took a 5 ns largest step, and the threshold model's figures from the model
-bench's own run named in its section. Figures marked
+signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. The largest code error
+over the five corners comes from ``signoff sim signoff/nikread.toml column --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 5`` on commit 2f24b3d with the column bench's
+clock-edge aid, and the threshold model's figures from the model bench's own run named in its
+section. Figures marked
 "extracted" come from the drawn core's extracted netlist (core.toml). All others come from the
 schematic (sg13_lv devices, junction areas, no wire loads inside the core), because nikread.toml
 still judges the comparator rows on the latch and replica schematics. Where a row is not met, the
@@ -47,10 +48,8 @@ characteristic                                      typical (tt)     worst corne
 patterns of 24 with a wrong code                    5 (missed),      --               0
                                                     all at 2 to 4
                                                     active cells
-largest code error, five corners, 5 mismatch        1 LSB            1 LSB where the  1 LSB
-samples each                                                         run finished;
-                                                                     5 of 25 runs
-                                                                     stopped (open)
+largest code error, five corners, 5 mismatch        1 LSB            1 LSB, every     1 LSB
+samples each                                                         corner
 unit of sum at 0.6 V common mode                    66.5 mV          +11.6 % ss_cold  +-3.5 %
                                                                      (missed)
 line common mode, 0 and 16 active cells             0.450, 0.769 V   --               --

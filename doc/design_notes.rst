@@ -227,7 +227,31 @@ Whole circuit at ss_cold
    NaN iterate varies from run to run, so no one setting was found for all 25. Running a
    stopped transient again with another step inside the deck works in ngspice, but the run
    would still give no figure, because signoff voids a run whose log holds an ngspice error,
-   and 'Timestep too small' is one. whole_corners stays pending with the stops listed.
+   and 'Timestep too small' is one. whole_corners stayed pending with the stops listed until
+   the aid below.
+
+Short steps into every rising clock edge
+   Since the step into the edge decides whether a run stops, the column bench now carries a
+   source that drives nothing and whose corners put time points 2.5 and 1.4 ns before every
+   rising clock edge, so that no long step ends on an edge. In scratch copies of the stopped
+   runs (encoder and bridges taken out, which had not changed the stop at ss_cold above),
+   ff_hot sample 5 with a 5 ns step and ss_cold sample 1 with a 10 ns step stopped at 8.500
+   and 9.000 us without the aid and ran through those edges with it. With the aid and a 10 ns
+   step all six runs ran the whole 37 us (ff_hot samples 1, 3 and 5, fs_cold sample 4, tt
+   sample 4 and ss_cold sample 1), as did ff_hot sample 5 and tt sample 4 with 5 ns. They took
+   23,600 to 24,400 time points with 10 ns and 27,100 to 27,300 with 5 ns, against 24,000 to
+   24,700 for the bench with a 5 ns step alone, so the bench now takes 10 ns with the aid and
+   costs what it did. Why a long step into an edge leads ngspice to a NaN iterate was not
+   found.
+
+   With the aid, all 30 column runs (``signoff sim signoff/nikread.toml column --corner
+   tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 5 -j 7``, commit 2f24b3d with the aid,
+   schematic) ran through, and whole_corners is met: every code of the 25 mismatch runs lies
+   within 1 LSB. The 20 runs that had finished with the 5 ns step alone (whole run on commit
+   f45d2cc) gave the same 24 codes and code_errors, and power within 0.002 uW. 3 to 11
+   patterns a run read one code nearer zero, nearly all at 1 to 5 active cells (R23) and in
+   some mismatch runs one to three at 15 or 16 cells. The column at the four crossings runs
+   through too (Crossings document).
 
 Decision time on the drawn core
    The first extracted run had thresholds offset by 180 to 480 mV, and some latches never
@@ -328,7 +352,8 @@ CPU-minutes for all five. The block simulations take nearly all of it (at tt the
 the fit takes under a second.
 
 Since commit 2eeb4a5 the column bench takes a 5 ns largest step, and its runs take about 1.7
-times as long. Both configurations now run side by side (the Makefile's signoff target), so that
+times as long. With the clock-edge aid (Runs that give no figure) it takes 10 ns again at about
+the same number of time points as with 5 ns alone. Both configurations now run side by side (the Makefile's signoff target), so that
 core.toml's ten extracted decision runs fill the cores that nikread.toml's last runs leave idle.
 The whole ``../shared/tools/ci-clean`` run took 58 minutes on commit 2eeb4a5, on a machine that
 ran other simulations at the same time, and 61 minutes on commit 42eb8be, alone, where the

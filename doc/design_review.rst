@@ -155,10 +155,12 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
        and says which it found, and the decision bench prints the same. Holding every
        internal node of the reset core did not remove the stops. A largest time step of 5 ns
        (decision) or 2.5 ns (offset, cmshift) lets every run of those benches finish, and
-       the design notes give its effect on the figures. The column bench keeps its 10 ns
-       step for CI time, and its stops stay pending.
-     - decision, cmshift and offset at five corners; column runs that stop stay listed on the
-       pending list.
+       the design notes give its effect on the figures. The column bench puts time points
+       just before every rising clock edge, so that no long step ends on one, and every one of
+       its 30 runs finishes with a 10 ns step. The sigma bench carries rshunt=1e12 for one
+       ss_cold sample, with the other samples unchanged.
+     - decision, cmshift and offset at five corners; the column's 30 runs at five corners
+       (whole_corners met) and at the four crossings.
    * - R18
      - A slice that draws every PMOS in one n-well shorts NW to VDD, so the loop loses its
        authority while every schematic bench passes.

@@ -123,8 +123,9 @@ open items are these:
   extracted core reads 11 of the 24 codes wrong at tt.
 - The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
   and sf_hot. doc/comparator.rst gives the analysis.
-- With the column bench's 5 ns largest step every ss_cold run finishes, but 5 of the 25
-  mismatch runs at other corners stop with 'timestep too small' (doc/design_notes.rst).
+- Every run of every transistor bench now gives a figure. The column bench puts time points
+  just before each rising clock edge as a simulator aid, and all 25 mismatch runs read every
+  pattern within 1 LSB (doc/design_notes.rst, Runs that give no figure).
 
 ## Tools
 
