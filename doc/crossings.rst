@@ -93,27 +93,10 @@ there.
 ========  ===============  ===============================================  =================================
 bench     corner           result                                           row, limit
 ========  ===============  ===============================================  =================================
-offset    ss_cold_high     missed, 32.5 mV at latch 0                       offset_systematic, 30 mV (locked)
 colgain   ss_cold_high     missed, +10.60 %                                 column_gain, 3.5 %
 colgain   ss_cold_bcs      missed, +9.61 %                                  column_gain, 3.5 %
-loop      ff, 1.14 V, 0 C  on the lower clamp, no phase margin              no row runs the loop there
+loop      ff, 1.14 V, 0 C  on the lower clamp, no phase margin              loop_margin_fast_cold, 50 deg
 ========  ===============  ===============================================  =================================
-
-.. table:: Whole circuit on the 24 patterns (BENCH column, schematic)
-
-   ============  ===========  ==================  ========
-   corner        code_errors  max_code_error_lsb  power_uw
-   ============  ===========  ==================  ========
-   limit         0 tt only    1 max, locked       12 tt only
-   ff_hot_low    3            1                   9.00
-   ss_cold_high  5            1                   6.71
-   ff_hot_wcs    3            1                   9.86
-   ss_cold_bcs   9            1                   6.14
-   ============  ===========  ==================  ========
-
-Every column run at the crossings now runs through, and every code lies within 1 LSB. Each
-pattern that reads wrong has 2 to 5 active cells and reads one code nearer zero, as at the locked
-corners (R23 of the design review).
 
 .. table:: Sequencer driving the column (BENCH seq, schematic)
 
@@ -174,7 +157,8 @@ ff, 1.26 V, 0 C, wcs  ``--corner ff_hot_wcs --at temp=0``                0.295  
 Fast transistors at 0 C and 1.14 V put the loop on its clamp, with no unity crossing and so no
 phase margin. This is the condition at which the decision row runs the ff_hot corner, and it lies
 inside the specification's range. The forward-bias row (0.316 against 0.33 V) and the regulation
-row (-1.97 against 5 mV) still pass there, so no row holds this case yet.
+row (-1.97 against 5 mV) still pass there. The project row loop_margin_fast_cold runs the loop
+bench at ff_hot with 0 C and 1.14 V in every whole run, and stands on the pending list.
 
 .. table:: Start-up (BENCH loopstart, schematic)
 
@@ -232,12 +216,13 @@ which takes the same times to 0.01 ns at ff with bcs and wcs and at ss with both
    ============  =================  =========================================
    limit         30 max, locked     --
    ff_hot_low    5.5                4.5, 5.5, 3.5, 1.5, -1.5, -3.5, -4.5
-   ss_cold_high  32.5 (missed)      -32.5, -20.5, -10.5, -5.5, 5.5, 10.5, 21.5
+   ss_cold_high  32.5 (missed;      -32.5, -20.5, -10.5, -5.5, 5.5, 10.5, 21.5
+                 26.5 in rerun)
    ff_hot_wcs    17.5               -17.5, -11.5, -7.5, -2.5, 3.5, 8.5, 12.5
    ss_cold_bcs   10.5               10.5, 10.5, 8.5, 4.5, -2.5, -5.5, -10.5
    ============  =================  =========================================
 
-The offset row is missed at ss_cold_high, by latch 0. The offsets grow with the tap difference and
+In the run on commit 28e122a the offset row was missed at ss_cold_high, by latch 0. The offsets grow with the tap difference and
 change sign with the supply. At 1.26 V each threshold lies beyond its tap difference (10 to 16 % at
 ss_cold_high, 7 to 10 % at ff_hot_wcs), and at 1.14 V inside it (2 to 5 % at ff_hot_low, 5 to 15 %
 at ss_cold_bcs). The search resolves a threshold to 1 mV. The bench holds the inputs at 0.6 V while
@@ -249,8 +234,16 @@ dependence is the likely cause. One run with the inputs at the taps' centre supp
 It stopped with 'timestep too small' (node "en") at 44.1 us, at a strobe's rising edge, so it gave
 no figure. The records that latches 0 to 4 completed before the stop, read with the project's
 threshold reader (``tap_threshold`` in nikread.comparator), give -10.5, -5.5, -2.5, 1.5 and 0.5 mV,
-against -32.5, -20.5, -10.5, -5.5 and 5.5 mV at 0.6 V. The offset row itself is set at 0.6 V, so
-the miss at ss_cold_high stands.
+against -32.5, -20.5, -10.5, -5.5 and 5.5 mV at 0.6 V.
+
+The project row offset_slow_high_supply now runs this case in every whole run (ss_cold with 1.26 V
+and 0.6 V of common mode, 30 mV). Its run on commit 2f24b3d gives 26.5 mV, which meets it::
+
+    signoff sim signoff/nikread.toml offset --corner ss_cold --samples 0 --at vcm=0.6 --at vdd=1.26
+
+The offsets of latches 0 to 6 there are -26.5, -20.5, -10.5, -5.5, 5.5, 10.5 and 21.5 mV, so only
+latch 0 moved. The offset bench has since been changed to leave its first strobe unread, and
+latch 0 is searched first; whether that explains the change was not checked.
 
 .. table:: Whole circuit, 24 patterns (BENCH column, schematic)
 
@@ -259,40 +252,28 @@ the miss at ss_cold_high stands.
    ============  ===========  ==================  ===========  =======  =================
    limit         0 tt only,   1 max, locked       12 tt only,  --       --
                  locked                           locked
-   ff_hot_low    5            1                   9.04         2.92     1.239
-   ss_cold_high  7            1                   6.75         9.06     1.401
-   ff_hot_wcs    stopped      stopped             stopped      stopped  --
-   ss_cold_bcs   stopped      stopped             stopped      stopped  --
+   ff_hot_low    3            1                   9.00         2.64     1.248
+   ss_cold_high  5            1                   6.71         9.34     1.410
+   ff_hot_wcs    3            1                   9.86         3.29     1.390
+   ss_cold_bcs   9            1                   6.14         9.60     1.269
    ============  ===========  ==================  ===========  =======  =================
 
-At the two supply crossings both runs finish, and every code is within 1 LSB, which meets the
-whole_corners limit for a run without mismatch. The exact-code row holds at tt only, but the wrong
-codes show where the margin is thin. Every wrong code lies one step toward zero, at low density:
-(2, 0), (0, 2), (3, 0), (0, 3) and (0, 4) at both corners, and (4, 1) and (1, 4) as well at
-ss_cold_high. These patterns hold the lines' common mode at 0.46 to 0.58 V. The same line
-difference is coded correctly at a higher common mode: at ss_cold_high (3, 1) gives +2 from 136 mV
-at 0.555 V, while (2, 0) gives +1 from 136 mV at 0.514 V. The thresholds therefore move out as the
-common mode falls, which is the latches' common-mode dependence that cm_shift_outer holds for the
-outer taps. The code of each pattern was printed by running the project's post script again on each
-record::
+These figures come from the rerun on commit 2f24b3d with the column bench's clock-edge aid
+(Results, above). Every run finishes and every code is within 1 LSB, which meets the whole_corners
+limit for a run without mismatch. The exact-code row holds at tt only, but the wrong codes show
+where the margin is thin. Every wrong code lies one step toward zero, at 2 to 5 active cells:
+(3, 0), (0, 3) and (0, 4) at the two ff crossings, (2, 0) and (0, 2) as well at ss_cold_high, and
+(3, 1), (1, 3), (4, 1) and (1, 4) as well at ss_cold_bcs. These patterns hold the lines' common
+mode at 0.46 to 0.56 V. In the earlier run on commit 28e122a, the same line difference was coded
+correctly at a higher common mode: at ss_cold_high (3, 1) gave +2 from 136 mV at 0.555 V, while
+(2, 0) gave +1 from 136 mV at 0.514 V. The thresholds therefore move out as the common mode
+falls, which is the latches' common-mode dependence that cm_shift_outer holds for the outer
+taps. The code of each pattern is printed in each run's post.log.
 
-    SIGNOFF_DIR=build/crossings/column/spec/column/CORNER SIGNOFF_VDD=VDD python3 -m nikread.column
-
-At ss_cold_high sixteen cells at +1 lift LP to 1.401 V, 11 % above the 1.26 V supply, against about
+At ss_cold_high sixteen cells at +1 lift LP to 1.410 V, 12 % above the 1.26 V supply, against about
 5 % at tt. The run codes that pattern correctly. The stress on the refresh switch and the latch
 inputs at that voltage was not checked.
 
-The two passive crossings were run too, with ``--out build/crossings/column_passives``, and both
-stopped with 'timestep too small' (ngspice named no node), so no figure of the whole circuit exists
-there. ss_cold_bcs stopped at 9.000 us, at the clock edge that ends S0 of the ninth conversion,
-during the settling conversions before the first pattern. ff_hot_wcs stopped at 23.5 us, at the end
-of the strobe of pattern (1, 3), after ten of the 24 patterns. For comparison, the locked corners
-were run once each with the project's configuration::
-
-    signoff sim signoff/nikread.toml column --corner ff_hot --samples 0 -j 1 --out build/crossings/column_ff_hot
-    signoff sim signoff/nikread.toml column --corner ss_cold --samples 0 -j 1 --out build/crossings/column_ss_cold
-
-They stop at the same instants, ss_cold at 9.000 us and ff_hot at 23.5 us, so the passives do
-not cause either stop. The whole circuit stops with ss transistors at 1.14 V and 0 C and with ff
-transistors at 1.26 V and 85 C, and finishes at ss_cold_high and ff_hot_low, where only the
-supply differs.
+Before the aid, the runs at the two passive crossings stopped with 'timestep too small', at
+9.000 us (ss_cold_bcs) and 23.5 us (ff_hot_wcs), at the same instants as the locked ss_cold and
+ff_hot runs of that time, so the passives did not cause either stop.

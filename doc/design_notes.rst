@@ -283,8 +283,11 @@ Layout checks
 
 Crossings
    At the crossings of process, supply and passives (Crossings document) the systematic
-   offset reaches 32.5 mV with ss transistors at 0 C and 1.26 V, and ff transistors at 0 C
-   and 1.14 V rest the loop on its clamp. Both stay on the pending list.
+   offset reached 32.5 mV with ss transistors at 0 C and 1.26 V, and ff transistors at 0 C
+   and 1.14 V rest the loop on its clamp. Each case is now a project row that every whole run
+   checks. The offset rerun on commit 2f24b3d gives 26.5 mV there (offset_slow_high_supply,
+   met), and loop_margin_fast_cold stays on the pending list with no unity crossing. The
+   column runs at the passive crossings, which stopped, finish with the clock-edge aid.
 
 Threshold model
 ---------------

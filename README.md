@@ -149,7 +149,7 @@ list, signoff/pending, which CI prints.
 | doc/comparator.rst | latch, replica, core and the comparator benches |
 | doc/loop.rst | ladder, OTA and the body-control loop |
 | doc/layout.rst | the drawn core: floorplan, wells, ties, matching and its checks |
-| doc/crossings.rst | runs at the crossings of process, supply and passives, outside CI |
+| doc/crossings.rst | runs at the crossings of process, supply and passives, outside CI but for two rows of the whole run |
 
 ## Use
 
