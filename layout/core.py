@@ -20,8 +20,8 @@ LABEL = 25
 SLICE_WIDTH = 16.0
 GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
-RISER_PITCH = 0.6
-RISER_START = 0.8
+RISER_PITCH = 0.5
+RISER_START = 0.5
 GATE_DROP = 0.75
 WELL_GAP = 3.4
 BUS_PITCH = 0.9
@@ -34,12 +34,12 @@ HALF = CUT / 2
 # A group is one PCell: kind, finger width, length, the nets of its source/drain strips
 # from left to right and the net of each gate. Fingers of one schematic device that sit in
 # different groups are joined by the wiring, and LVS merges them back.
-def group(kind, w, l, sd, gates):
+def group(kind, w, l, sd, gates, centre=False):
     assert len(sd) == len(gates) + 1
-    return {"kind": kind, "w": w, "l": l, "sd": sd, "gates": gates}
+    return {"kind": kind, "w": w, "l": l, "sd": sd, "gates": gates, "centre": centre}
 
 
-def ab_pair(kind, w, l, side_a, side_b):
+def ab_pair(kind, w, l, side_a, side_b, centre=()):
     # cross-coupled pair in the order A B B A B A A B, four fingers a device: one centroid for
     # both, and the mirror image of the row swaps A and B, so each side's wiring is the other's
     # reflection
@@ -48,6 +48,7 @@ def ab_pair(kind, w, l, side_a, side_b):
         group(kind, w, l, [tail_a, out_a], [gate_a]),
         group(kind, w, l, [out_b, tail_b, out_b], [gate_b, gate_b]),
         group(kind, w, l, [out_a, tail_a], [gate_a]),
+        *centre,
         group(kind, w, l, [tail_b, out_b], [gate_b]),
         group(kind, w, l, [out_a, tail_a, out_a], [gate_a, gate_a]),
         group(kind, w, l, [out_b, tail_b], [gate_b]),
@@ -60,36 +61,42 @@ def quad_row(kind, w, tail, left, right, gates):
 
 
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
-# n-well a band sits in. Every band that OA and OB reach lies between the two cross-coupled
-# pairs, so the outputs stay short. The shorting switches sit between mirrored neighbours,
-# with the strobe inverters at the far end. The tail bands keep room for about eight more
-# small devices each, plogic for three and nlogic for one.
+# n-well a band sits in. The two cross-coupled pairs face each other across the edge of the NW
+# strip, with the quads outboard of them, so OA, OB and the source nodes stay short. The
+# devices on OA and OB sit at the centre of their bands, mirrored about the slice centre, and
+# the VDD-body devices on them take the band below the NMOS pair, which keeps the kit's well
+# spacing to the NW strip. The rest of the NMOS logic sits below the NMOS quads.
 LATCH = [
+    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "plogic", [
+        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
+        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
+        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
+    ], "VDD"),
     ("tap", "VSS", "ptap1"),
-    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
-    ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
-    ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
-    ("tap", "VSS", "ptap1"),
-    ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"))),
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
         group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
         group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
-        group("nmos", 0.3, 0.13, ["DA", "VSS", "DB"], ["OA", "OB"]),
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
     ]),
-    ("mos", "plogic", [
-        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
-        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
-        group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
-        group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
-        group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"]),
-        group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
-        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
-    ], "VDD"),
+    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
+    ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
+    ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
+    ("tap", "VSS", "ptap1"),
     ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "psense", [
+        group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
+        group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"], centre=True),
+        group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
+        group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
+    ], "VDD"),
+    ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"), [
+        group("nmos", 0.3, 0.13, ["DA", "VSS"], ["OA"]),
+        group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
+        group("nmos", 0.3, 0.13, ["VSS", "DB"], ["OB"]),
+    ])),
     ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
     ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
@@ -100,15 +107,17 @@ LATCH = [
 
 # The replica follows the latch's bands, so its devices see the same wells and neighbours.
 REPLICA = [
-    ("tap", "VSS", "ptap1"),
-    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
-    ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
-    ("mos", "nquad2", []),
-    ("tap", "VSS", "ptap1"),
-    ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
-    ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
-    ("mos", "plogic", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
     ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "plogic", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
+    ("tap", "VSS", "ptap1"),
+    ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
+    ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
+    ("mos", "nquad2", []),
+    ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
+    ("tap", "VSS", "ptap1"),
+    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "psense", [], "VDD"),
+    ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
     ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
     ("mos", "pquad1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
     ("mos", "pquad2", [], "NW"),
@@ -117,15 +126,18 @@ REPLICA = [
     ("tap", "VDD", "ntap1", "VDD"),
 ]
 
+# Bands whose strips drop to the channel below and whose gates rise to the channel above
+FLIPPED = {"ncross", "psense"}
+
 # Bus on Metal5 over the slices, from the top down; the inputs run between two VSS shields.
-BUS = ["VDD", "VSS", "INP", "INN", "VSS.2", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "NW"]
+BUS = ["VDD", "NW", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "VSS", "INP", None, "INN", "VSS.2"]
 WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
 # Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
 # sit between the two supplies. The two sides of the latch mirror each other about a second
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
-LATCH_RISERS = ["VSS", "INP", "INN", "VDD", "RP", "RN", "STB", "NW",
+LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", "NW",
                 "PA", "DA", "NA", "OA", "VSS.2", "OB", "NB", "DB", "PB", "NW.2",
                 "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB"]
 
@@ -136,14 +148,17 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
                "NB", "PB", "HB", "DB", "RM", "SB", "QB"]
 
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
-REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", None, "ENB", "PT", "NT", "PA", "NA"]
+REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", "PT", "NT", None, "PA", "NA"]
 
 # nets on the Metal5 bus, risers that run the slice's full height, and risers that end in a pin
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
-APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB")}
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN")}
+# The outputs and source nodes get a free track on each side, which cuts their coupling and
+# gives both sides the same neighbours.
+SHIELDED = {"OA", "OB", "NA", "NB"}
 # nets that never share a track row
 ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN"}
 
@@ -206,6 +221,7 @@ class Slice:
                 measured.append({"tap": band, "height": 1.0, "well": band[3] if len(band) > 3 else None})
                 continue
             _, name, groups, *well = band
+            flip = name in FLIPPED
             x, parts, height = 0.6, [], 0.0
             for item in groups:
                 cell = pcell(self.layout, item["kind"], item["w"], item["l"], len(item["gates"]))
@@ -225,16 +241,20 @@ class Slice:
                               "left": x, "right": x + right - left, "top": top})
                 height = max(height, top)
                 x += right - left + GROUP_GAP
-            # centre the band in the slice
+            # centre the band, or its middle group, in the slice
             used = x - GROUP_GAP - 0.6
-            if used > SLICE_WIDTH - 0.8:
-                raise SystemExit(f"layout: band {name} of {self.cell.name} is {used:.2f} um wide")
             shift = snap((SLICE_WIDTH - used) / 2 - 0.6)
+            for part in parts:
+                if part["item"]["centre"]:
+                    shift = snap(SLICE_WIDTH / 2 - (part["left"] + part["right"]) / 2)
+            if parts and (parts[0]["left"] + shift < 0.4 or parts[-1]["right"] + shift > SLICE_WIDTH - 0.4):
+                raise SystemExit(f"layout: band {name} of {self.cell.name} is {used:.2f} um wide")
             for part in parts:
                 part["x"] += shift
                 part["left"] += shift
                 part["right"] += shift
-            measured.append({"name": name, "parts": parts, "height": height, "well": well[0] if well else None})
+            measured.append({"name": name, "parts": parts, "height": height, "well": well[0] if well else None,
+                             "flip": flip})
         return measured
 
     def plan(self, sizes):
@@ -244,38 +264,56 @@ class Slice:
         y = 0.6
         channels = []
         rising = []
+        last_well = None
         for band in bands:
             falling = []
             if "tap" not in band:
                 for part in band["parts"]:
+                    if band["flip"]:
+                        for strip, net in zip(part["strips"], part["item"]["sd"]):
+                            falling.append((net, part["x"] + (strip[0] + strip[2]) / 2))
+                        continue
                     for finger, net in zip(part["poly"], part["item"]["gates"]):
                         falling.append((net, part["x"] + (finger[0] + finger[2]) / 2))
             channel = self.channel(y, rising, falling, sizes[len(channels)])
             channels.append(channel)
 
-            # wells on different nets keep the kit's n-well and buried-layer spacing
+            # Wells on different nets keep the kit's n-well and buried-layer spacing, also
+            # across a band in the substrate between them.
             bottom = channel["end"] + (0.6 if "tap" in band else 0.0)
-            if channels[1:] and band["well"] and previous["well"] and band["well"] != previous["well"]:
-                delta = max(0.0, previous["top"] + WELL_GAP - bottom)
+            if band["well"] and last_well and band["well"] != last_well["well"]:
+                delta = max(0.0, last_well["top"] + WELL_GAP - bottom)
                 channel["upper"] = {net: ty + delta for net, ty in channel["upper"].items()}
                 channel["end"] += delta
-            previous = band
             if "tap" in band:
                 base = channel["end"] + 0.6
                 band["base"], band["bottom"], band["top"] = base, base, base + 1.0
                 rising = [(band["tap"][1], x, base + 0.5) for x in tap_points()]
             else:
-                base = channel["end"] + 0.45 + GATE_DROP
-                band["base"], band["bottom"], band["top"] = base, base - GATE_DROP - 0.45, base + band["height"]
-                channel["falling"] = [(net, x, base - GATE_DROP) for net, x in falling]
-                rising = []
+                # a flipped band takes its strips down and its gates up
+                flip = band["flip"]
+                base = channel["end"] + 0.45 + (0.0 if flip else GATE_DROP)
+                band["base"], band["bottom"] = base, channel["end"]
+                band["top"] = base + band["height"] + (GATE_DROP + 0.45 if flip else 0.0)
+                band["pad_y"] = base + band["height"] + GATE_DROP if flip else base - GATE_DROP
+                pads, vias = [], []
                 for part in band["parts"]:
+                    for finger, net in zip(part["poly"], part["item"]["gates"]):
+                        pads.append((net, part["x"] + (finger[0] + finger[2]) / 2, band["pad_y"]))
                     for strip, net in zip(part["strips"], part["item"]["sd"]):
                         sx = part["x"] + (strip[0] + strip[2]) / 2
                         tall = strip[3] - strip[1] >= 0.29
-                        sy = strip[3] - HALF - 0.05 if tall else (strip[1] + strip[3]) / 2
-                        rising.append((net, sx, base + sy))
+                        if flip:
+                            sy = strip[1] + HALF + 0.05 if tall else (strip[1] + strip[3]) / 2
+                        else:
+                            sy = strip[3] - HALF - 0.05 if tall else (strip[1] + strip[3]) / 2
+                        vias.append((net, sx, base + sy))
+                band["vias"] = vias
+                channel["falling"] = vias if flip else pads
+                rising = pads if flip else vias
             band["rising"] = rising
+            if band["well"]:
+                last_well = band
             y = band["top"] + 0.4
         channels.append(self.channel(y, rising, [], sizes[len(channels)]))
         return bands, channels
@@ -295,21 +333,23 @@ class Slice:
                 continue
             for part in band["parts"]:
                 d.place(part["cell"], part["x"], base)
-                gy = base - GATE_DROP
+                gy = band["pad_y"]
                 for finger in part["poly"]:
                     fx = part["x"] + (finger[0] + finger[2]) / 2
-                    d.box("GatPoly", part["x"] + finger[0], base + finger[1] + 0.02, part["x"] + finger[2], gy)
+                    end = finger[3] - 0.02 if band["flip"] else finger[1] + 0.02
+                    d.box("GatPoly", part["x"] + finger[0], base + end, part["x"] + finger[2], gy)
                     d.square("GatPoly", fx, gy, 0.15)
                     d.square("Cont", fx, gy, 0.08)
                     d.box("Metal1", fx - 0.15, gy - 0.16, fx + 0.15, gy + 0.16)
                     d.square("Via1", fx, gy, HALF)
-            for net, vx, vy in band["rising"]:
+            for net, vx, vy in band["vias"]:
                 d.box("Metal1", vx - 0.105, vy - 0.225, vx + 0.105, vy + 0.225)
                 d.square("Via1", vx, vy, HALF)
             if band["parts"] and band["parts"][0]["item"]["kind"] == "pmos":
                 left = band["parts"][0]["left"] - 0.18
                 right = band["parts"][-1]["right"] + 0.18
-                d.box("pSD", left, base - GATE_DROP - 0.25, right, base + band["height"] + 0.3)
+                low, high = (base - 0.3, band["pad_y"] + 0.25) if band["flip"] else (band["pad_y"] - 0.25, base + band["height"] + 0.3)
+                d.box("pSD", left, low, right, high)
 
         # wells: one rectangle for each run of bands on one well net, the full slice width so
         # that neighbouring slices merge
@@ -402,7 +442,7 @@ class Slice:
             if free:
                 index = free[0]
             else:
-                if (previous, net) in APART:
+                if rows and ((previous, net) in APART or net in SHIELDED or previous in SHIELDED):
                     rows.append({"nets": [None], "spans": [], "alone": True})
                 rows.append({"nets": [], "spans": [], "alone": net in ALONE})
                 index = len(rows) - 1
@@ -411,7 +451,7 @@ class Slice:
             placed[net] = index
         return placed, len(rows)
 
-    def finish(self, bus_y, reach):
+    def finish(self, bus_y, reach, reach_down):
         # risers up to their bus line or to the given height
         d = self.draw
         bottom = min(low for low, _ in self.riser_span.values())
@@ -431,6 +471,8 @@ class Slice:
                     d.box("Metal5", x - 0.3, line_y - 0.18, x + 0.3, line_y + 0.18)
             if net in reach:
                 top = max(top, reach[net])
+            if net in reach_down:
+                low = min(low, reach_down[net])
             if top - low < 0.45:
                 low, top = (low + top) / 2 - 0.225, (low + top) / 2 + 0.225
             d.box("Metal4", x - 0.1, low - 0.15, x + 0.1, top + 0.15)
@@ -481,17 +523,21 @@ def main(path):
     # bus lines from the top of the slices down
     bus_y = {}
     for index, net in enumerate(BUS):
-        bus_y[net] = height - 0.6 - BUS_PITCH * index
-    tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "STB": height, "Q": height - 0.3,
-            "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
+        if net:
+            bus_y[net] = height - 0.6 - BUS_PITCH * index
+    # The strobe tree and the outputs Q sit below the slices, beside the strobe buffers and the
+    # SR stage, and the replica's pins above them.
+    tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
+    bottoms = {"STB": 0.3, "Q": 0.3}
     for piece in (latch, replica):
-        piece.finish(bus_y, tops)
+        piece.finish(bus_y, tops, bottoms)
 
     core = layout.create_cell("core")
     d = Drawing(layout, core)
     order = [("latch", 0), ("latch", 1), ("latch", 2), ("replica", None),
              ("latch", 3), ("latch", 4), ("latch", 5), ("latch", 6)]
     width = SLICE_WIDTH * len(order)
+    drops = {}
     for slot, (kind, number) in enumerate(order):
         x0 = slot * SLICE_WIDTH
         piece = latch if kind == "latch" else replica
@@ -501,26 +547,30 @@ def main(path):
             for port, tap in (("RP", number), ("RN", 7 - number)):
                 x = x0 + latch.risers[port]
                 d.square("Via4", x, bus_y[f"T{tap}"], HALF)
-                d.box("Metal5", x - 0.3, bus_y[f"T{tap}"] - 0.18, x + 0.3, bus_y[f"T{tap}"] + 0.18)
+                drops.setdefault(f"T{tap}", []).append(x)
             x = x0 + latch.risers["Q"]
-            pin(d, "Metal4", f"Q{number}", x, height - 0.3)
+            pin(d, "Metal4", f"Q{number}", x, 0.3)
         else:
             for net in ("X", "VMID", "EN"):
                 pin(d, "Metal4", net, x0 + replica.risers[net], height - 0.3)
 
-    # bus lines over the whole row
-    for net in BUS:
+    # Shared lines run over the whole row, while each tap's line ends at its two latches, to
+    # keep the taps' wiring short.
+    for net in filter(None, BUS):
         half = WIDE.get(net, 0.36) / 2
-        d.box("Metal5", 0, bus_y[net] - half, width, bus_y[net] + half)
+        left, right = 0, width
+        if net in drops:
+            left, right = min(drops[net]) - 0.3, max(drops[net]) + 0.3
+        d.box("Metal5", left, bus_y[net] - half, right, bus_y[net] + half)
         if "." not in net:
-            d.label("Metal5", net, 0.3, bus_y[net])
+            d.label("Metal5", net, left + 0.3, bus_y[net])
 
-    # strobe tree: three levels of equal branches down to every slice
+    # strobe tree: three levels of equal branches up to every slice
     stb_x = latch.risers["STB"]
     leaves = [slot * SLICE_WIDTH + stb_x for slot in range(len(order))]
-    level_y = height + 1.0
+    level_y = -1.0
     for x in leaves:
-        d.box("Metal4", x - 0.1, height - 0.3, x + 0.1, level_y + 0.15)
+        d.box("Metal4", x - 0.1, level_y - 0.15, x + 0.1, 0.3)
         d.square("Via4", x, level_y, HALF)
     points = leaves
     while len(points) > 1:
@@ -528,18 +578,18 @@ def main(path):
         for left, right in pairs:
             d.box("Metal5", left - 0.15, level_y - 0.2, right + 0.15, level_y + 0.2)
         points = [(left + right) / 2 for left, right in pairs]
-        next_y = level_y + 1.5
+        next_y = level_y - 1.5
         for x in points:
             d.square("Via4", x, level_y, HALF)
-            d.box("Metal4", x - 0.1, level_y - 0.15, x + 0.1, next_y + 0.15 if len(points) > 1 else next_y + 0.5)
+            d.box("Metal4", x - 0.1, next_y - (0.15 if len(points) > 1 else 0.5), x + 0.1, level_y + 0.15)
             if len(points) > 1:
                 d.square("Via4", x, next_y, HALF)
         level_y = next_y
-    pin(d, "Metal4", "STB", points[0], level_y + 0.3)
+    pin(d, "Metal4", "STB", points[0], level_y - 0.3)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    print(f"layout: wrote {path}, core {width:.1f} x {level_y + 0.8:.1f} um")
+    print(f"layout: wrote {path}, core {width:.1f} x {height - level_y + 0.8:.1f} um")
 
 
 def pin(d, layer, name, x, y):
