@@ -292,9 +292,9 @@ class Slice:
             else:
                 # a flipped band takes its strips down and its gates up
                 flip = band["flip"]
-                base = channel["end"] + 0.45 + (0.0 if flip else GATE_DROP)
+                base = channel["end"] + (0.25 if flip else 0.45 + GATE_DROP)
                 band["base"], band["bottom"] = base, channel["end"]
-                band["top"] = base + band["height"] + (GATE_DROP + 0.45 if flip else 0.0)
+                band["top"] = base + band["height"] + (GATE_DROP + 0.16 if flip else 0.0)
                 band["pad_y"] = base + band["height"] + GATE_DROP if flip else base - GATE_DROP
                 pads, vias = [], []
                 for part in band["parts"]:
