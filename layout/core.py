@@ -97,7 +97,11 @@ LATCH = [
         group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
         group("nmos", 0.3, 0.13, ["VSS", "DB"], ["OB"]),
     ])),
-    ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
+    ("mos", "pcross", [
+        group("ntap1", 1.0, 0.6, ["NW"], []),
+        *ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")),
+        group("ntap1", 1.0, 0.6, ["NW"], []),
+    ], "NW"),
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
     ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
     ("tap", "NW", "ntap1", "NW"),
@@ -125,6 +129,10 @@ REPLICA = [
     ("mos", "ptail", [group("pmos", 0.5, 0.13, ["VDD", "PT"], ["ENB"])], "VDD"),
     ("tap", "VDD", "ntap1", "VDD"),
 ]
+
+# Well ties inside a band keep this much more room to the devices beside them.
+TIES = {"ntap1", "ptap1"}
+TIE_GAP = 0.3
 
 # Bands whose strips drop to the channel below and whose gates rise to the channel above
 FLIPPED = {"ncross", "psense"}
@@ -224,7 +232,12 @@ class Slice:
             flip = name in FLIPPED
             x, parts, height = 0.6, [], 0.0
             for item in groups:
-                cell = pcell(self.layout, item["kind"], item["w"], item["l"], len(item["gates"]))
+                tie = item["kind"] in TIES
+                if tie:
+                    x += TIE_GAP
+                    cell = self.layout.create_cell(item["kind"], "SG13_dev", {"w": f"{item['w']}u", "l": f"{item['l']}u"})
+                else:
+                    cell = pcell(self.layout, item["kind"], item["w"], item["l"], len(item["gates"]))
                 metal = shapes_of(self.layout, cell, "Metal1")
                 poly = shapes_of(self.layout, cell, "GatPoly")
                 activ = shapes_of(self.layout, cell, "Activ")
@@ -240,7 +253,7 @@ class Slice:
                 parts.append({"cell": cell, "x": x - left, "item": item, "strips": strips, "poly": poly,
                               "left": x, "right": x + right - left, "top": top})
                 height = max(height, top)
-                x += right - left + GROUP_GAP
+                x += right - left + GROUP_GAP + (TIE_GAP if tie else 0.0)
             # centre the band, or its middle group, in the slice
             used = x - GROUP_GAP - 0.6
             shift = snap((SLICE_WIDTH - used) / 2 - 0.6)
@@ -345,9 +358,10 @@ class Slice:
             for net, vx, vy in band["vias"]:
                 d.box("Metal1", vx - 0.105, vy - 0.225, vx + 0.105, vy + 0.225)
                 d.square("Via1", vx, vy, HALF)
-            if band["parts"] and band["parts"][0]["item"]["kind"] == "pmos":
-                left = band["parts"][0]["left"] - 0.18
-                right = band["parts"][-1]["right"] + 0.18
+            pmos = [part for part in band["parts"] if part["item"]["kind"] == "pmos"]
+            if pmos:
+                left = pmos[0]["left"] - 0.18
+                right = pmos[-1]["right"] + 0.18
                 low, high = (base - 0.3, band["pad_y"] + 0.25) if band["flip"] else (band["pad_y"] - 0.25, base + band["height"] + 0.3)
                 d.box("pSD", left, low, right, high)
 
@@ -369,12 +383,12 @@ class Slice:
             spans = {}
             for net, x, vy in channel["rising"]:
                 ty = channel["lower"][net]
-                d.box("Metal2", x - 0.1, vy - 0.15, x + 0.1, ty + 0.15)
+                drop(d, x, vy, ty)
                 d.square("Via2", x, ty, HALF)
                 spans.setdefault((net, ty), []).append(x)
             for net, x, gy in channel["falling"]:
                 ty = channel["upper"][net]
-                d.box("Metal2", x - 0.1, gy + 0.15, x + 0.1, ty - 0.15)
+                drop(d, x, gy, ty)
                 d.square("Via2", x, ty, HALF)
                 spans.setdefault((net, ty), []).append(x)
             for (net, ty), xs in spans.items():
@@ -476,6 +490,15 @@ class Slice:
             if top - low < 0.45:
                 low, top = (low + top) / 2 - 0.225, (low + top) / 2 + 0.225
             d.box("Metal4", x - 0.1, low - 0.15, x + 0.1, top + 0.15)
+
+
+def drop(d, x, y, track):
+    # a short drop is lengthened to the Metal2 minimum area (M2.d)
+    low, high = min(y, track) - 0.15, max(y, track) + 0.15
+    if high - low < 0.75:
+        middle = (low + high) / 2
+        low, high = middle - 0.375, middle + 0.375
+    d.box("Metal2", x - 0.1, low, x + 0.1, high)
 
 
 def unique(items):
