@@ -34,24 +34,25 @@ HALF = CUT / 2
 # A group is one PCell: kind, finger width, length, the nets of its source/drain strips
 # from left to right and the net of each gate. Fingers of one schematic device that sit in
 # different groups are joined by the wiring, and LVS merges them back.
-def group(kind, w, l, sd, gates, centre=False):
+def group(kind, w, l, sd, gates, centre=False, strips="up", pads="down"):
+    # strips and pads say on which side the group's strips and gates meet their channel
     assert len(sd) == len(gates) + 1
-    return {"kind": kind, "w": w, "l": l, "sd": sd, "gates": gates, "centre": centre}
+    return {"kind": kind, "w": w, "l": l, "sd": sd, "gates": gates, "centre": centre, "strips": strips, "pads": pads}
 
 
-def ab_pair(kind, w, l, side_a, side_b, centre=()):
+def ab_pair(kind, w, l, side_a, side_b, centre=(), **sides):
     # cross-coupled pair in the order A B B A B A A B, four fingers a device: one centroid for
     # both, and the mirror image of the row swaps A and B, so each side's wiring is the other's
     # reflection
     (tail_a, out_a, gate_a), (tail_b, out_b, gate_b) = side_a, side_b
     return [
-        group(kind, w, l, [tail_a, out_a], [gate_a]),
-        group(kind, w, l, [out_b, tail_b, out_b], [gate_b, gate_b]),
-        group(kind, w, l, [out_a, tail_a], [gate_a]),
+        group(kind, w, l, [tail_a, out_a], [gate_a], **sides),
+        group(kind, w, l, [out_b, tail_b, out_b], [gate_b, gate_b], **sides),
+        group(kind, w, l, [out_a, tail_a], [gate_a], **sides),
         *centre,
-        group(kind, w, l, [tail_b, out_b], [gate_b]),
-        group(kind, w, l, [out_a, tail_a, out_a], [gate_a, gate_a]),
-        group(kind, w, l, [out_b, tail_b], [gate_b]),
+        group(kind, w, l, [tail_b, out_b], [gate_b], **sides),
+        group(kind, w, l, [out_a, tail_a, out_a], [gate_a, gate_a], **sides),
+        group(kind, w, l, [out_b, tail_b], [gate_b], **sides),
     ]
 
 
@@ -87,17 +88,17 @@ LATCH = [
     ("tap", "VSS", "ptap1"),
     ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "psense", [
-        group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"]),
+        group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"], strips="down", pads="up"),
         group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"], centre=True),
-        group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"]),
-        group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"]),
+        group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"], strips="down", pads="up"),
+        group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"], strips="down", pads="up"),
     ], "VDD"),
     ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"), [
-        group("nmos", 0.3, 0.13, ["DA", "VSS"], ["OA"]),
+        group("nmos", 0.3, 0.13, ["DA", "VSS"], ["OA"], strips="down", pads="up"),
         group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
-        group("nmos", 0.3, 0.13, ["VSS", "DB"], ["OB"]),
-    ])),
-    ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA")), "NW"),
+        group("nmos", 0.3, 0.13, ["VSS", "DB"], ["OB"], strips="down", pads="up"),
+    ], pads="up")),
+    ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA"), strips="down"), "NW"),
     ("tap", "NW", "ntap1", "NW"),
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
     ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
@@ -118,8 +119,8 @@ REPLICA = [
     ("tap", "VSS", "ptap1"),
     ("tap", "VDD", "ntap1", "VDD"),
     ("mos", "psense", [], "VDD"),
-    ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"])]),
-    ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"])], "NW"),
+    ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"], pads="up")]),
+    ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"], strips="down")], "NW"),
     ("tap", "NW", "ntap1", "NW"),
     ("mos", "pquad1", [group("pmos", 1.05, 2.0, ["PT", "PT", "PA", "PA"], ["PT", "VMID", "PA"])], "NW"),
     ("mos", "pquad2", [], "NW"),
@@ -131,9 +132,6 @@ REPLICA = [
 # Well ties inside a band keep this much more room to the devices beside them.
 TIES = {"ntap1", "ptap1"}
 TIE_GAP = 0.3
-
-# Bands whose strips drop to the channel below and whose gates rise to the channel above
-FLIPPED = {"ncross", "psense"}
 
 # Bus on Metal5 over the slices, from the top down; the inputs run between two VSS shields.
 BUS = ["VDD", "NW", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "VSS", "INP", None, "INN", "VSS.2"]
@@ -227,7 +225,6 @@ class Slice:
                 measured.append({"tap": band, "height": 1.0, "well": band[3] if len(band) > 3 else None})
                 continue
             _, name, groups, *well = band
-            flip = name in FLIPPED
             x, parts, height = 0.6, [], 0.0
             for item in groups:
                 tie = item["kind"] in TIES
@@ -264,8 +261,9 @@ class Slice:
                 part["x"] += shift
                 part["left"] += shift
                 part["right"] += shift
+            sides = {part["item"]["pads"] for part in parts if part["item"]["gates"]}
             measured.append({"name": name, "parts": parts, "height": height, "well": well[0] if well else None,
-                             "flip": flip})
+                             "sides": sides})
         return measured
 
     def plan(self, sizes):
@@ -278,14 +276,8 @@ class Slice:
         last_well = None
         for band in bands:
             falling = []
-            if "tap" not in band:
-                for part in band["parts"]:
-                    if band["flip"]:
-                        for strip, net in zip(part["strips"], part["item"]["sd"]):
-                            falling.append((net, part["x"] + (strip[0] + strip[2]) / 2))
-                        continue
-                    for finger, net in zip(part["poly"], part["item"]["gates"]):
-                        falling.append((net, part["x"] + (finger[0] + finger[2]) / 2))
+            for part in band.get("parts", []):
+                falling += [(net, x) for net, x, side in terminals(part) if side == "down"]
             channel = self.channel(y, rising, falling, sizes[len(channels)])
             channels.append(channel)
 
@@ -301,27 +293,29 @@ class Slice:
                 band["base"], band["bottom"], band["top"] = base, base, base + 1.0
                 rising = [(band["tap"][1], x, base + 0.5) for x in tap_points()]
             else:
-                # a flipped band takes its strips down and its gates up
-                flip = band["flip"]
-                base = channel["end"] + (0.25 if flip else 0.45 + GATE_DROP)
+                # gate pads below the band, above it, or both
+                sides = band["sides"]
+                base = channel["end"] + (0.45 + GATE_DROP if "down" in sides else 0.25)
                 band["base"], band["bottom"] = base, channel["end"]
-                band["top"] = base + band["height"] + (GATE_DROP + 0.16 if flip else 0.0)
-                band["pad_y"] = base + band["height"] + GATE_DROP if flip else base - GATE_DROP
-                pads, vias = [], []
+                band["top"] = base + band["height"] + (GATE_DROP + 0.16 if "up" in sides else 0.0)
+                band["pad_y"] = {"down": base - GATE_DROP, "up": base + band["height"] + GATE_DROP}
+                band["vias"], channel["falling"], rising = [], [], []
                 for part in band["parts"]:
-                    for finger, net in zip(part["poly"], part["item"]["gates"]):
-                        pads.append((net, part["x"] + (finger[0] + finger[2]) / 2, band["pad_y"]))
-                    for strip, net in zip(part["strips"], part["item"]["sd"]):
+                    item = part["item"]
+                    for finger, net in zip(part["poly"], item["gates"]):
+                        pad = (net, part["x"] + (finger[0] + finger[2]) / 2, band["pad_y"][item["pads"]])
+                        (rising if item["pads"] == "up" else channel["falling"]).append(pad)
+                    for strip, net in zip(part["strips"], item["sd"]):
                         sx = part["x"] + (strip[0] + strip[2]) / 2
-                        tall = strip[3] - strip[1] >= 0.29
-                        if flip:
-                            sy = strip[1] + HALF + 0.05 if tall else (strip[1] + strip[3]) / 2
+                        if strip[3] - strip[1] < 0.29:
+                            sy = (strip[1] + strip[3]) / 2
+                        elif item["strips"] == "up":
+                            sy = strip[3] - HALF - 0.05
                         else:
-                            sy = strip[3] - HALF - 0.05 if tall else (strip[1] + strip[3]) / 2
-                        vias.append((net, sx, base + sy))
-                band["vias"] = vias
-                channel["falling"] = vias if flip else pads
-                rising = pads if flip else vias
+                            sy = strip[1] + HALF + 0.05
+                        via = (net, sx, base + sy)
+                        band["vias"].append(via)
+                        (rising if item["strips"] == "up" else channel["falling"]).append(via)
             band["rising"] = rising
             if band["well"]:
                 last_well = band
@@ -344,10 +338,11 @@ class Slice:
                 continue
             for part in band["parts"]:
                 d.place(part["cell"], part["x"], base)
-                gy = band["pad_y"]
+                up = part["item"]["pads"] == "up"
+                gy = band["pad_y"][part["item"]["pads"]]
                 for finger in part["poly"]:
                     fx = part["x"] + (finger[0] + finger[2]) / 2
-                    end = finger[3] - 0.02 if band["flip"] else finger[1] + 0.02
+                    end = finger[3] - 0.02 if up else finger[1] + 0.02
                     d.box("GatPoly", part["x"] + finger[0], base + end, part["x"] + finger[2], gy)
                     d.square("GatPoly", fx, gy, 0.15)
                     d.square("Cont", fx, gy, 0.08)
@@ -360,7 +355,9 @@ class Slice:
             if pmos:
                 left = pmos[0]["left"] - 0.18
                 right = pmos[-1]["right"] + 0.18
-                low, high = (base - 0.3, band["pad_y"] + 0.25) if band["flip"] else (band["pad_y"] - 0.25, base + band["height"] + 0.3)
+                sides = {part["item"]["pads"] for part in pmos if part["item"]["gates"]}
+                low = band["pad_y"]["down"] - 0.25 if "down" in sides else base - 0.3
+                high = band["pad_y"]["up"] + 0.25 if "up" in sides else base + band["height"] + 0.3
                 d.box("pSD", left, low, right, high)
 
         # wells: one rectangle for each run of bands on one well net, the full slice width so
@@ -421,8 +418,8 @@ class Slice:
 
     def channel(self, y, rising, falling, size):
         # lower tracks take the strips below, upper tracks the gates above
-        lower = self.rows([(net, x) for net, x, _ in rising])
-        upper = self.rows(falling)
+        lower = self.rows([(net, x) for net, x, _ in rising], {"OA": -2, "OB": -1})
+        upper = self.rows(falling, {"OA": 1000, "OB": 1001})
         channel = {"lower": {}, "upper": {}, "rising": rising, "falling": [], "rows": (lower[1], upper[1])}
         for net, row in lower[0].items():
             channel["lower"][net] = y + TRACK_PITCH * (row + 1)
@@ -434,7 +431,10 @@ class Slice:
         channel["end"] = ty + TRACK_PITCH * max(size[1], upper[1])
         return channel
 
-    def rows(self, terminals):
+    def rows(self, terminals, nearest):
+        # OA and OB take the rows next to the band, so their many drops stay short. The lower
+        # rows count from the band below and the upper ones towards the band above, so OA is
+        # nearer in one and OB in the other.
         # Nets take rows in track order. A quiet net may share a row with others whose span,
         # riser included, it does not overlap; the latch's differential nets keep rows of their
         # own, so their neighbours stay mirrored.
@@ -445,7 +445,7 @@ class Slice:
                 if name.split(".")[0] == net:
                     spans[net].append(riser)
         placed, rows = {}, []
-        for net in sorted(spans, key=track_rank):
+        for net in sorted(spans, key=lambda net: nearest[net] if net in nearest else track_rank(net)):
             low, high = min(spans[net]) - 0.5, max(spans[net]) + 0.5
             previous = rows[-1]["nets"][-1] if rows else None
             free = [index for index, row in enumerate(rows)
@@ -488,6 +488,16 @@ class Slice:
             if top - low < 0.45:
                 low, top = (low + top) / 2 - 0.225, (low + top) / 2 + 0.225
             d.box("Metal4", x - 0.1, low - 0.15, x + 0.1, top + 0.15)
+
+
+def terminals(part):
+    # strips and gates of a placed group, with the side each one leaves on
+    item = part["item"]
+    found = [(net, part["x"] + (finger[0] + finger[2]) / 2, item["pads"])
+             for finger, net in zip(part["poly"], item["gates"])]
+    found += [(net, part["x"] + (strip[0] + strip[2]) / 2, item["strips"])
+              for strip, net in zip(part["strips"], item["sd"])]
+    return found
 
 
 def drop(d, x, y, track):
@@ -536,6 +546,8 @@ def main(path):
     # one set of band and channel heights for both, so that wells and tap rows line up
     for band_a, band_b in zip(latch.bands_measured, replica.bands_measured):
         band_a["height"] = band_b["height"] = max(band_a["height"], band_b["height"])
+        if "sides" in band_a:
+            band_a["sides"] = band_b["sides"] = band_a["sides"] | band_b["sides"]
     sizes = [tuple(max(pair) for pair in zip(a, b)) for a, b in zip(latch.sizes(), replica.sizes())]
     latch.build(sizes)
     replica.build(sizes)
