@@ -22,7 +22,7 @@ GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
 RISER_PITCH = 0.5
 RISER_START = 0.5
-GATE_DROP = 0.75
+GATE_DROP = 0.5
 WELL_GAP = 3.4
 BUS_PITCH = 0.9
 GRID = 0.005
@@ -294,10 +294,14 @@ class Slice:
                 rising = [(band["tap"][1], x, base + 0.5) for x in tap_points()]
             else:
                 # gate pads below the band, above it, or both
+                # The gate pads sit on the nearest track row of their channel, each with Via2
+                # stacked on Via1, which keeps the many gate drops of the pairs short.
                 sides = band["sides"]
-                base = channel["end"] + (0.45 + GATE_DROP if "down" in sides else 0.25)
+                base = channel["end"] + (GATE_DROP if "down" in sides else 0.25)
                 band["base"], band["bottom"] = base, channel["end"]
-                band["top"] = base + band["height"] + (GATE_DROP + 0.16 if "up" in sides else 0.0)
+                band["top"] = base + band["height"]
+                if "up" in sides:
+                    band["top"] = max(band["top"], base + band["height"] + GATE_DROP - 0.85)
                 band["pad_y"] = {"down": base - GATE_DROP, "up": base + band["height"] + GATE_DROP}
                 band["vias"], channel["falling"], rising = [], [], []
                 for part in band["parts"]:
@@ -378,12 +382,12 @@ class Slice:
             spans = {}
             for net, x, vy in channel["rising"]:
                 ty = channel["lower"][net]
-                drop(d, x, vy, ty)
+                drop(d, x, vy, ty, 1)
                 d.square("Via2", x, ty, HALF)
                 spans.setdefault((net, ty), []).append(x)
             for net, x, gy in channel["falling"]:
                 ty = channel["upper"][net]
-                drop(d, x, gy, ty)
+                drop(d, x, gy, ty, -1)
                 d.square("Via2", x, ty, HALF)
                 spans.setdefault((net, ty), []).append(x)
             for (net, ty), xs in spans.items():
@@ -500,12 +504,12 @@ def terminals(part):
     return found
 
 
-def drop(d, x, y, track):
-    # a short drop is lengthened to the Metal2 minimum area (M2.d)
+def drop(d, x, y, track, away):
+    # A short drop is lengthened to the Metal2 minimum area (M2.d), into its channel and away
+    # from the devices.
     low, high = min(y, track) - 0.15, max(y, track) + 0.15
     if high - low < 0.75:
-        middle = (low + high) / 2
-        low, high = middle - 0.375, middle + 0.375
+        low, high = (low, low + 0.75) if away > 0 else (high - 0.75, high)
     d.box("Metal2", x - 0.1, low, x + 0.1, high)
 
 
