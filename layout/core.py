@@ -159,7 +159,7 @@ ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
-APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN")}
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA")}
 # The outputs and source nodes get a free track on each side, which cuts their coupling and
 # gives both sides the same neighbours.
 SHIELDED = {"OA", "OB", "NA", "NB"}
@@ -459,6 +459,8 @@ class Slice:
                 index = free[0]
             else:
                 if rows and ((previous, net) in APART or net in SHIELDED or previous in SHIELDED):
+                    rows.append({"nets": [None], "spans": [], "alone": True})
+                if previous == "OB" and nearest.get("OB") == -1:
                     rows.append({"nets": [None], "spans": [], "alone": True})
                 rows.append({"nets": [], "spans": [], "alone": net in ALONE})
                 index = len(rows) - 1
