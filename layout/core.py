@@ -68,31 +68,31 @@ def quad_row(kind, w, tail, left, right, gates):
 # the VDD-body devices on them take the band below the NMOS pair, which keeps the kit's well
 # spacing to the NW strip. The rest of the NMOS logic sits below the NMOS quads.
 LATCH = [
-    ("tap", "VDD", "ntap1", "VDD"),
-    ("mos", "plogic", [
-        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
-        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
-        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
-    ], "VDD"),
     ("tap", "VSS", "ptap1"),
-    ("mos", "nlogic", [
-        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
-        group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
-        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
-        group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
-    ]),
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
     ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
     ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
     ("tap", "VSS", "ptap1"),
-    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "nlogic", [
+        group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
+        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
+        group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
+        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
+        group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
+    ]),
+    ("mos", "plogic", [
+        group("ntap1", 1.0, 0.6, ["VDD"], []),
+        group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
+        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
+        group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
+    ], "VDD"),
     ("mos", "psense", [
         group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"], strips="down", pads="up"),
         group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"], centre=True),
         group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"], strips="down", pads="up"),
         group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"], strips="down", pads="up"),
     ], "VDD"),
+    ("tap", "VSS", "ptap1"),
     ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"), [
         group("nmos", 0.3, 0.13, ["DA", "VSS"], ["OA"], strips="down", pads="up"),
         group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
@@ -109,16 +109,15 @@ LATCH = [
 
 # The replica follows the latch's bands, so its devices see the same wells and neighbours.
 REPLICA = [
-    ("tap", "VDD", "ntap1", "VDD"),
-    ("mos", "plogic", [group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
     ("tap", "VSS", "ptap1"),
-    ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
     ("mos", "nquad2", []),
     ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
     ("tap", "VSS", "ptap1"),
-    ("tap", "VDD", "ntap1", "VDD"),
+    ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
+    ("mos", "plogic", [group("ntap1", 1.0, 0.6, ["VDD"], []), group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
     ("mos", "psense", [], "VDD"),
+    ("tap", "VSS", "ptap1"),
     ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"], pads="up")]),
     ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"], strips="down")], "NW"),
     ("tap", "NW", "ntap1", "NW"),
@@ -460,8 +459,6 @@ class Slice:
             else:
                 if rows and ((previous, net) in APART or net in SHIELDED or previous in SHIELDED):
                     rows.append({"nets": [None], "spans": [], "alone": True})
-                if previous == "OB" and nearest.get("OB") == -1:
-                    rows.append({"nets": [None], "spans": [], "alone": True})
                 rows.append({"nets": [], "spans": [], "alone": net in ALONE})
                 index = len(rows) - 1
             rows[index]["nets"].append(net)
@@ -532,7 +529,7 @@ def track_rank(net):
 
 
 def tap_points():
-    return [2.0 + 3.0 * index for index in range(5)]
+    return [1.5, 4.5, 11.5, 14.5]
 
 
 def pcell_tap(layout, kind):
@@ -567,7 +564,7 @@ def main(path):
     # The strobe tree and the outputs Q sit below the slices, beside the strobe buffers and the
     # SR stage, and the replica's pins above them.
     tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
-    bottoms = {"STB": 0.3, "Q": 0.3}
+    bottoms = {"STB": 0.3}
     for piece in (latch, replica):
         piece.finish(bus_y, tops, bottoms)
 
@@ -588,7 +585,7 @@ def main(path):
                 d.square("Via4", x, bus_y[f"T{tap}"], HALF)
                 drops.setdefault(f"T{tap}", []).append(x)
             x = x0 + latch.risers["Q"]
-            pin(d, "Metal4", f"Q{number}", x, 0.3)
+            pin(d, "Metal4", f"Q{number}", x, latch.riser_span["Q"][1])
         else:
             for net in ("X", "VMID", "EN"):
                 pin(d, "Metal4", net, x0 + replica.risers[net], height - 0.3)
