@@ -72,27 +72,27 @@ LATCH = [
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
     ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
     ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
-    ("tap", "VSS", "ptap1"),
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
         group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
         group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
+        group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
     ]),
     ("mos", "plogic", [
         group("ntap1", 1.0, 0.6, ["VDD"], []),
         group("pmos", 0.6, 0.13, ["STBB", "VDD", "STBD"], ["STB", "STBB"]),
-        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
         group("pmos", 0.15, 0.5, ["S", "VDD", "SB"], ["SB", "S"]),
+        group("pmos", 0.6, 0.13, ["Q", "VDD", "QB"], ["SB", "S"]),
     ], "VDD"),
+    ("tap", "VSS", "ptap1"),
     ("mos", "psense", [
         group("pmos", 0.15, 0.13, ["DA", "HA"], ["OA"], strips="down", pads="up"),
         group("pmos", 0.3, 0.13, ["OA", "OB"], ["STBD"], centre=True),
         group("pmos", 0.15, 0.13, ["HB", "DB"], ["OB"], strips="down", pads="up"),
         group("pmos", 0.3, 0.13, ["HA", "VDD", "HB"], ["STBB", "STBB"], strips="down", pads="up"),
+        group("ntap1", 1.0, 0.6, ["VDD"], []),
     ], "VDD"),
-    ("tap", "VSS", "ptap1"),
     ("mos", "ncross", ab_pair("nmos", 0.15, 0.5, ("NA", "OA", "OB"), ("NB", "OB", "OA"), [
         group("nmos", 0.3, 0.13, ["DA", "VSS"], ["OA"], strips="down", pads="up"),
         group("nmos", 0.3, 0.13, ["OA", "OB"], ["STBB"]),
@@ -113,11 +113,10 @@ REPLICA = [
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"], ["EN"])]),
     ("mos", "nquad2", []),
     ("mos", "nquad1", [group("nmos", 0.2, 2.0, ["NT", "NT", "NA", "NA"], ["NT", "VMID", "NA"])]),
-    ("tap", "VSS", "ptap1"),
     ("mos", "nlogic", [group("nmos", 0.15, 0.13, ["ENB", "VSS", "X"], ["EN", "ENB"])]),
     ("mos", "plogic", [group("ntap1", 1.0, 0.6, ["VDD"], []), group("pmos", 0.3, 0.13, ["ENB", "VDD"], ["EN"])], "VDD"),
-    ("mos", "psense", [], "VDD"),
     ("tap", "VSS", "ptap1"),
+    ("mos", "psense", [group("ntap1", 1.0, 0.6, ["VDD"], [])], "VDD"),
     ("mos", "ncross", [group("nmos", 0.15, 0.5, ["NA", "X"], ["X"], pads="up")]),
     ("mos", "pcross", [group("pmos", 0.8, 0.5, ["PA", "X"], ["X"], strips="down")], "NW"),
     ("tap", "NW", "ntap1", "NW"),
@@ -141,7 +140,7 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
 LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", "NW",
-                "PA", "DA", "NA", "OA", "VSS.2", "OB", "NB", "DB", "PB", "NW.2",
+                "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", "NW.2",
                 "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
