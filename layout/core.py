@@ -139,9 +139,9 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # sit between the two supplies. The two sides of the latch mirror each other about a second
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
-LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", "NW",
-                "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", "NW.2",
-                "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB"]
+LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", None,
+                "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", None,
+                "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB", "NW"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
 # about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
@@ -161,6 +161,8 @@ APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"),
 # The outputs and source nodes get a free track on each side, which cuts their coupling and
 # gives both sides the same neighbours.
 SHIELDED = {"OA", "OB", "NA", "NB"}
+# free rows between OB's lower track and the next one, found by extraction
+OB_CLEARANCE = 2
 # nets that never share a track row
 ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN"}
 
@@ -458,6 +460,10 @@ class Slice:
             else:
                 if rows and ((previous, net) in APART or net in SHIELDED or previous in SHIELDED):
                     rows.append({"nets": [None], "spans": [], "alone": True})
+                # OB's lower track sits further from the source nodes than OA's, to even out
+                # the nearer pads of the NMOS pair under OA.
+                if previous == "OB" and nearest.get("OB") == -1:
+                    rows += [{"nets": [None], "spans": [], "alone": True} for _ in range(OB_CLEARANCE)]
                 rows.append({"nets": [], "spans": [], "alone": net in ALONE})
                 index = len(rows) - 1
             rows[index]["nets"].append(net)
