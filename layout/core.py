@@ -20,8 +20,8 @@ LABEL = 25
 SLICE_WIDTH = 16.0
 GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
-RISER_PITCH = 0.5
-RISER_START = 0.5
+RISER_PITCH = 0.47
+RISER_START = 0.95
 GATE_DROP = 0.5
 WELL_GAP = 3.4
 BUS_PITCH = 0.9
@@ -127,6 +127,9 @@ REPLICA = [
     ("tap", "VDD", "ntap1", "VDD"),
 ]
 
+# The logic bands stand at the right edge of the slice, below the risers of S, SB, Q and QB.
+RIGHT_ALIGNED = {"nlogic", "plogic"}
+
 # Well ties inside a band keep this much more room to the devices beside them.
 TIES = {"ntap1", "ptap1"}
 TIE_GAP = 0.3
@@ -141,7 +144,7 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
 LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", None,
                 "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", None,
-                "S", "SB", "STBB", "STBD", "PT", "NT", "Q", "QB", "NW"]
+                "STBB", None, "STBD", "PT", "NT", "Q", "S", None, "SB", "QB", "NW"]
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
 # about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
@@ -157,7 +160,7 @@ ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
-APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA")}
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA"), ("STBB", "STBD")}
 # The outputs and source nodes get a free track on each side, which cuts their coupling and
 # gives both sides the same neighbours.
 SHIELDED = {"OA", "OB", "NA", "NB"}
@@ -255,6 +258,8 @@ class Slice:
             for part in parts:
                 if part["item"]["centre"]:
                     shift = snap(SLICE_WIDTH / 2 - (part["left"] + part["right"]) / 2)
+            if name in RIGHT_ALIGNED and parts:
+                shift = snap(SLICE_WIDTH - 0.45 - parts[-1]["right"])
             if parts and (parts[0]["left"] + shift < 0.4 or parts[-1]["right"] + shift > SLICE_WIDTH - 0.4):
                 raise SystemExit(f"layout: band {name} of {self.cell.name} is {used:.2f} um wide")
             for part in parts:
