@@ -21,7 +21,8 @@ SLICE_WIDTH = 16.0
 GROUP_GAP = 0.4
 TRACK_PITCH = 0.45
 RISER_PITCH = 0.47
-RISER_START = 0.95
+RISER_START = 0.48
+LOGIC_PITCH = 0.42
 GATE_DROP = 0.5
 WELL_GAP = 3.4
 BUS_PITCH = 0.9
@@ -142,9 +143,12 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # sit between the two supplies. The two sides of the latch mirror each other about a second
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
-LATCH_RISERS = ["VSS", None, "INP", None, "INN", None, "VDD", "RP", "RN", "STB", None,
+LATCH_RISERS = ["VSS", None, "INP", None, None, "INN", None, "VDD", "RP", "RN", "STB", None,
                 "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", None,
                 "STBB", None, "STBD", "PT", "NT", "Q", "S", None, "SB", "QB", "NW"]
+# The logic risers right of DB's free place stand closer, to leave two free places between INP
+# and INN.
+LOGIC_RISERS = 22
 
 # Tracks in a channel section, bottom up: shared nets first, then the two sides mirrored
 # about OA and OB, and RP, INP, INN, RN in that order, so INP and INN lie side by side.
@@ -153,7 +157,7 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
                "NB", "PB", "HB", "DB", "RM", "SB", "QB"]
 
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
-REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", "PT", "NT", None, "PA", "NA"]
+REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", "PT", "NT", "PA", None, "NA"]
 
 # nets on the Metal5 bus, risers that run the slice's full height, and risers that end in a pin
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
@@ -213,7 +217,7 @@ class Slice:
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.bands = bands
-        self.risers = {net: RISER_START + RISER_PITCH * index for index, net in enumerate(risers) if net}
+        self.risers = {net: x for net, x in zip(risers, riser_places(len(risers))) if net}
         self.bands_measured = self.measure()
 
     def sizes(self):
@@ -528,6 +532,11 @@ def unique(items):
         if item not in seen:
             seen.append(item)
     return seen
+
+
+def riser_places(count):
+    return [RISER_START + RISER_PITCH * min(index, LOGIC_RISERS - 1)
+            + LOGIC_PITCH * max(0, index - LOGIC_RISERS + 1) for index in range(count)]
 
 
 def snap(value):
