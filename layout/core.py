@@ -136,7 +136,7 @@ TIES = {"ntap1", "ptap1"}
 TIE_GAP = 0.3
 
 # Bus on Metal5 over the slices, from the top down; the inputs run between two VSS shields.
-BUS = ["VDD", "NW", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "VSS", "INP", None, "INN", "VSS.2"]
+BUS = ["VDD", "NW", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "VSS", None, "INP", None, None, "INN", None, "VSS.2"]
 WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
 # Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
