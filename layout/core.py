@@ -143,7 +143,7 @@ WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 # sit between the two supplies. The two sides of the latch mirror each other about a second
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
-LATCH_RISERS = ["VSS", None, "INP", None, None, "INN", None, "VDD", "RP", "RN", "STB", None,
+LATCH_RISERS = ["VSS", None, "INP", None, None, "INN", None, "VDD", "RP", "STB", "RN", None,
                 "DA", "PA", "NA", "OA", "VSS.2", "OB", "NB", "PB", "DB", None,
                 "STBB", None, "STBD", "PT", "NT", "Q", "S", None, "SB", "QB", "NW"]
 # The logic risers right of DB's free place stand closer, to leave two free places between INP
@@ -157,7 +157,7 @@ TRACK_ORDER = ["VSS", "VDD", "NW", "STB", "STBB", "STBD", "PT", "NT", "EN", "ENB
                "NB", "PB", "HB", "DB", "RM", "SB", "QB"]
 
 # The replica leaves the strobe riser's place empty, where the tree's spare branch ends.
-REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", "PT", "NT", "PA", None, "NA"]
+REPLICA_RISERS = ["VDD", "VSS", "VMID", "EN", "X", "NW", "ENB", "PT", "NT", None, "PA", "NA"]
 
 # nets on the Metal5 bus, risers that run the slice's full height, and risers that end in a pin
 ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
