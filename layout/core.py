@@ -57,9 +57,12 @@ def ab_pair(kind, w, l, side_a, side_b, centre=(), **sides):
     ]
 
 
-def quad_row(kind, w, tail, left, right, gates):
-    # one row of a quad: a dummy at each end, tied to the tail on all terminals
-    return group(kind, w, 2.0, [tail, tail, left, tail, right, tail, tail], [tail, *gates, tail])
+def quad_row(kind, w, tail, left, right, gates, flip=False):
+    # One row of a quad: a dummy at each end, tied to the tail on all terminals. The second
+    # row of each quad is flipped, with its gates in the channel on its far side, where the
+    # track order puts INP nearer the row than INN, as INN is in the first row's channel.
+    sides = {"strips": "down", "pads": "up"} if flip else {}
+    return group(kind, w, 2.0, [tail, tail, left, tail, right, tail, tail], [tail, *gates, tail], **sides)
 
 
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
@@ -72,7 +75,7 @@ LATCH = [
     ("tap", "VSS", "ptap1"),
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
     ("mos", "nquad2", [quad_row("nmos", 0.2, "NT", "NB", "NA", ["RP", "INN", "INP", "RN"])]),
-    ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"])]),
+    ("mos", "nquad1", [quad_row("nmos", 0.2, "NT", "NA", "NB", ["RN", "INP", "INN", "RP"], flip=True)]),
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
@@ -102,7 +105,7 @@ LATCH = [
     ("mos", "pcross", ab_pair("pmos", 0.8, 0.5, ("PA", "OA", "OB"), ("PB", "OB", "OA"), strips="down"), "NW"),
     ("tap", "NW", "ntap1", "NW"),
     ("mos", "pquad1", [quad_row("pmos", 1.05, "PT", "PA", "PB", ["RN", "INP", "INN", "RP"])], "NW"),
-    ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"])], "NW"),
+    ("mos", "pquad2", [quad_row("pmos", 1.05, "PT", "PB", "PA", ["RP", "INN", "INP", "RN"], flip=True)], "NW"),
     ("tap", "NW", "ntap1", "NW"),
     ("mos", "ptail", [group("pmos", 0.5, 0.13, ["VDD", "PT"] * 4 + ["VDD"], ["STBB"] * 8)], "VDD"),
     ("tap", "VDD", "ntap1", "VDD"),
