@@ -565,18 +565,26 @@ def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     print("layout: measuring the latch and replica slices")
+    # The second latch slice has the INP and INN risers swapped. Every other latch uses it, so
+    # the extra track length of the riser further from the quad falls on both lines alike.
+    swapped = [{"INP": "INN", "INN": "INP"}.get(net, net) for net in LATCH_RISERS]
     latch = Slice(layout, "latch", LATCH, LATCH_RISERS)
+    mirror = Slice(layout, "latch_swapped", LATCH, swapped)
     replica = Slice(layout, "replica", REPLICA, REPLICA_RISERS)
+    pieces = (latch, mirror, replica)
 
-    # one set of band and channel heights for both, so that wells and tap rows line up
-    for band_a, band_b in zip(latch.bands_measured, replica.bands_measured):
-        band_a["height"] = band_b["height"] = max(band_a["height"], band_b["height"])
-        if "sides" in band_a:
-            band_a["sides"] = band_b["sides"] = band_a["sides"] | band_b["sides"]
-    sizes = [tuple(max(pair) for pair in zip(a, b)) for a, b in zip(latch.sizes(), replica.sizes())]
-    latch.build(sizes)
-    replica.build(sizes)
-    height = max(latch.devices_top, replica.devices_top)
+    # one set of band and channel heights for all, so that wells and tap rows line up
+    for bands in zip(*(piece.bands_measured for piece in pieces)):
+        height = max(band["height"] for band in bands)
+        sides = set().union(*(band.get("sides", set()) for band in bands))
+        for band in bands:
+            band["height"] = height
+            if "sides" in band:
+                band["sides"] = sides
+    sizes = [tuple(max(rows) for rows in zip(*sets)) for sets in zip(*(piece.sizes() for piece in pieces))]
+    for piece in pieces:
+        piece.build(sizes)
+    height = max(piece.devices_top for piece in pieces)
 
     # bus lines from the top of the slices down
     bus_y = {}
@@ -587,7 +595,7 @@ def main(path):
     # SR stage, and the replica's pins above them.
     tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
     bottoms = {"STB": 0.3}
-    for piece in (latch, replica):
+    for piece in pieces:
         piece.finish(bus_y, tops, bottoms)
 
     core = layout.create_cell("core")
@@ -598,7 +606,7 @@ def main(path):
     drops = {}
     for slot, (kind, number) in enumerate(order):
         x0 = slot * SLICE_WIDTH
-        piece = latch if kind == "latch" else replica
+        piece = replica if kind == "replica" else mirror if number % 2 else latch
         d.place(piece.cell, x0, 0)
         if kind == "latch":
             # each latch takes its own pair of taps
