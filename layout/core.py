@@ -167,14 +167,14 @@ ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
-APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA"), ("STBB", "STBD")}
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA"), ("STBB", "STBD"), ("S", "SB"), ("SB", "S")}
 # The outputs and source nodes get a free track on each side, which cuts their coupling and
 # gives both sides the same neighbours.
 SHIELDED = {"OA", "OB", "NA", "NB"}
 # free rows between OB's lower track and the next one, found by extraction
 OB_CLEARANCE = 2
 # nets that never share a track row
-ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN"}
+ALONE = {"OA", "OB", "NA", "NB", "PA", "PB", "DA", "DB", "INP", "INN", "RP", "RN", "S", "SB"}
 
 
 class Drawing:
