@@ -67,10 +67,10 @@ def quad_row(kind, w, tail, left, right, gates, flip=False):
 
 # Bands from the bottom up: ("tap", net, kind) or ("mos", name, [groups]); "well" names the
 # n-well a band sits in. The two cross-coupled pairs face each other across the edge of the NW
-# strip, with the quads outboard of them, so OA, OB and the source nodes stay short. The
-# devices on OA and OB sit at the centre of their bands, mirrored about the slice centre, and
-# the VDD-body devices on them take the band below the NMOS pair, which keeps the kit's well
-# spacing to the NW strip. The rest of the NMOS logic sits below the NMOS quads.
+# strip, with the quads outboard of them, so OA and OB stay short. The devices on OA and OB sit
+# at the centre of their bands, mirrored about the slice centre, and the VDD-body devices on
+# them take the band below the NMOS pair, far enough from the NW strip for the kit's well
+# spacing. The SR stage, keepers and buffers sit in the two bands below them.
 LATCH = [
     ("tap", "VSS", "ptap1"),
     ("mos", "ntail", [group("nmos", 0.3, 0.13, ["VSS", "NT"] * 4 + ["VSS"], ["STBD"] * 8)]),
@@ -79,7 +79,7 @@ LATCH = [
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
+        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"], strips="down", pads="up"),
         group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
         group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
     ]),
@@ -143,7 +143,7 @@ BUS = ["VDD", "NW", "T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "VSS", None,
 WIDE = {"VDD": 0.6, "VSS": 0.6, "VSS.2": 0.6, "NW": 0.6}
 
 # Risers on Metal4, in slice order from the left; the first ones reach the bus. INP and INN
-# sit between the two supplies. The two sides of the latch mirror each other about a second
+# sit between the two supplies, two free places apart. The two sides of the latch mirror each other about a second
 # VSS riser between OA and OB at the slice centre, so every side-A net has the same neighbours
 # and length as its side-B twin. A name with a suffix is one more riser of its net.
 LATCH_RISERS = ["VSS", None, "INP", None, None, "INN", None, "VDD", "RP", "STB", "RN", None,
@@ -167,7 +167,8 @@ ON_BUS = {"VDD", "VSS", "INP", "INN", "NW"}
 FULL_HEIGHT = {"VDD", "VSS", "NW"}
 PINNED = {"Q", "STB", "X", "VMID", "EN"}
 # Tracks of these pairs keep one free track between them, against their coupling.
-APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA"), ("STBB", "STBD"), ("S", "SB"), ("SB", "S")}
+APART = {("OA", "OB"), ("NA", "NB"), ("PA", "PB"), ("INP", "INN"), ("PT", "PA"), ("NT", "NA"),
+         ("STBB", "STBD"), ("S", "SB"), ("SB", "S")}
 # The outputs and source nodes get a free track on each side, which cuts their coupling and
 # gives both sides the same neighbours.
 SHIELDED = {"OA", "OB", "NA", "NB"}
@@ -472,8 +473,8 @@ class Slice:
             else:
                 if rows and ((previous, net) in APART or net in SHIELDED or previous in SHIELDED):
                     rows.append({"nets": [None], "spans": [], "alone": True})
-                # OB's lower track sits further from the source nodes than OA's, to even out
-                # the nearer pads of the NMOS pair under OA.
+                # OB's lower track keeps more free rows to the source nodes than OA's, which
+                # extraction shows to even out OA and OB.
                 if previous == "OB" and nearest.get("OB") == -1:
                     rows += [{"nets": [None], "spans": [], "alone": True} for _ in range(OB_CLEARANCE)]
                 rows.append({"nets": [], "spans": [], "alone": net in ALONE})
@@ -591,8 +592,8 @@ def main(path):
     for index, net in enumerate(BUS):
         if net:
             bus_y[net] = height - 0.6 - BUS_PITCH * index
-    # The strobe tree and the outputs Q sit below the slices, beside the strobe buffers and the
-    # SR stage, and the replica's pins above them.
+    # The strobe tree sits below the slices, the replica's pins above them, and Q ends at the
+    # top of its riser over the logic bands.
     tops = {"RP": bus_y["T0"], "RN": bus_y["T0"], "X": height - 0.3, "VMID": height - 0.3, "EN": height - 0.3}
     bottoms = {"STB": 0.3}
     for piece in pieces:
