@@ -68,12 +68,12 @@ sense inverters' PMOS sit one on each side of it.
 Wells and ties
 --------------
 
-The NW strip runs the length of the row from the PMOS pair to the top of the PMOS quad, and
-holds both PMOS quads, the PMOS cross-coupled pairs and the replica's input and
+The NW strip runs the length of the row from the PMOS pair to the tie row above the PMOS
+quad, and holds every PMOS quad, every PMOS cross-coupled pair and the replica's input and
 cross-coupled PMOS. It is tied to the net NW only, by two ntap rows, one between the PMOS pair
 and the PMOS quad and one above the quad. Every PMOS whose body is VDD sits in one of three
-VDD wells, each with its own ntap. The logic band and the sense band each have an ntap at the
-end of the band, and the tail well above the NW strip has its own ntap row. The sense well
+VDD wells, each with its own ntap. The logic band and the sense band each have an ntap at one
+end, and the tail well above the NW strip has its own ntap row. The sense well
 ends 14.4 um below the NW strip, and the tail well starts 2.6 um above it, against the kit's
 1.8 um for wells on different nets (NW.b1) and 2.2 um from a buried layer to a well on another
 net (NBL.d). LVS compares the bodies, so a PMOS drawn in the wrong well is reported.
@@ -97,8 +97,8 @@ second  dummy  RP    INN   INP   RN    dummy
 ======  =====  ====  ====  ====  ====  =====
 
 INP and INN are neighbours in both rows and each has a reference gate on its other side. The
-second row of each quad is drawn upside down, with its gate contacts on its far side, for the
-reason given under Wiring.
+two rows of each quad face each other with their strips, so each row has its gate contacts on
+its outer side, for the reason given under Wiring.
 
 The cross-coupled pairs, NMOS and PMOS, are drawn in the order A B B A B A A B (four fingers a
 device, l = 0.5 um). Both devices share one centroid, and the row's mirror image swaps A and
@@ -121,7 +121,8 @@ shared nets end on the Metal5 bus over the slices.
 
 Both cross-coupled pairs send their strips and their gates to the one channel between them,
 so OA and OB have one track for each pair there, joined by a riser of 13.5 um that also
-reaches the sense band's channel. OA and OB take the rows nearest each pair, OA the nearer one
+reaches the sense band's channel. In the same way the sense devices send their gates, which
+carry OA and OB, towards the NMOS pair. OA and OB take the rows nearest each pair, OA the nearer one
 below and OB the nearer one above. OA, OB, NA and NB have a free row on each side, and so do S
 and SB, whose tracks never share a row. OB's lower track keeps three free rows to the NA track,
 a spacing found by extraction that brings OA and OB within 2 % of each other.
@@ -129,10 +130,10 @@ a spacing found by extraction that brings OA and OB within 2 % of each other.
 The two sides of the latch mirror each other in the risers too. The risers of side A (DA, PA,
 NA, OA) stand left of a VSS riser at the slice centre and those of side B (OB, NB, PB, DB) to
 its right. INP and INN stand at the left edge, two free places apart, between a VSS and a VDD
-riser. The risers that reach a quad's INP gates are longer on the side whose riser stands
-further from the quad, so every other latch has the INP and INN risers swapped, and both lines
-see the same wiring. In each quad the second row's gates meet the channel on its far side,
-where INP's track is the nearer one, as INN's is in the first row's channel.
+riser. A quad's tracks to the riser that stands further from it are longer, so every other
+latch has the INP and INN risers swapped, and both lines see the same wiring. The gate drops of a quad row are shorter for whichever of INP and INN has
+the nearer track, and since the two rows of a quad send their gates to opposite sides, INN is
+nearer in one row's channel and INP in the other's.
 
 ===========  ==============================================================================
 bus line     use
@@ -180,23 +181,29 @@ VMID, EN, X     Metal4, top of the replica's risers
 Checks
 ------
 
-The figures below come from the extracted layout of this script, built with ``make -B gds``
-on commit COMMIT.
+The figures below come from one ``signoff run signoff/core.toml -j 2`` on the GDS that
+``make -B gds`` builds from this script (commit ba6af0f, whose extracted netlist equals that of
+every later commit here), unless a line says otherwise.
 
 ==============================================  ================================================
 check (command)                                 result
 ==============================================  ================================================
-``signoff run signoff/core.toml -j 2``: drc     DRC_RESULT
-``signoff run signoff/core.toml -j 2``: lvs     LVS_RESULT
-``signoff run signoff/core.toml -j 2``: pex     PEX_RESULT
-``signoff run signoff/core.toml -j 2``: spec    SPEC_RESULT
-``signoff run signoff/core.toml -j 2``: faults  FAULT_RESULT
-``$PYTHON_EXE layout/rules.py build/gds/core.gds  no LU.b and no wide-metal violations, worst N+
-core``                                          area 14.1 um from a tie
+``signoff run signoff/core.toml -j 2``: drc     pass, no violations of the kit deck
+``signoff run signoff/core.toml -j 2``: lvs     pass, the layout matches design/core.sp
+``signoff run signoff/core.toml -j 2``: pex     pass, core.wiring_fF = 1572,
+                                                core.area_um2 = 12051
+``signoff run signoff/core.toml -j 2``: spec    open, decision_time over 5 ns at nine of
+                                                ten points (table below)
+``signoff run signoff/core.toml -j 2``: faults  pass, the layout fault fails DRC with LU.b
+project rule script (below)                     no LU.b and no wide-metal violations, worst N+
+                                                area 14.1 um from a tie
 ==============================================  ================================================
 
-Wiring
-~~~~~~
+The rule script runs as ``$PYTHON_EXE layout/rules.py build/gds/core.gds core``, the command of
+the core_rules bench in signoff/nikread.toml.
+
+Wiring per net
+~~~~~~~~~~~~~~
 
 The wiring of each net is the sum of the capacitors on it in the netlist that ``signoff run
 signoff/core.toml -j 2`` extracts (Magic, capacitance only). The latch figures are those of
@@ -232,4 +239,51 @@ Decision time
 The decision row runs at 1.14 V and 0 C with 10 mV of overdrive, on the extracted core
 (``signoff run signoff/core.toml -j 2``).
 
-DECISION_TABLE
+========  =================  =================
+corner    vcm = 0.45 V (ns)  vcm = 0.75 V (ns)
+========  =================  =================
+tt        6.75               5.50
+ss_cold   10.25              8.99
+ff_hot    5.18               4.40
+fs_cold   6.78               7.01
+sf_hot    7.36               6.71
+========  =================  =================
+
+Every point gives a value. The band floorplan gave 6.80 to 13.26 ns on the same row, and its
+fs_cold run at 0.75 V stopped at its operating point.
+
+The latch thresholds that the same runs print are still wider than on the schematic, and now
+shifted towards positive inputs, where the band floorplan shifted them towards negative inputs.
+At tt and 0.75 V:
+
+======  ===============  ====================  ===============
+latch   schematic (mV)   band floorplan (mV)   this floorplan
+                                               (mV)
+======  ===============  ====================  ===============
+0       -231.8           -351.8                -277.8
+1       -167.0           -275.0                -205.0
+2       -102.2           -198.2                -112.2
+3       -35.4            -99.4                 -3.4
+4       35.4             17.4                  115.4
+5       102.2            120.2                 214.2
+6       167.0            207.0                 295.0
+======  ===============  ====================  ===============
+
+Scratch runs show which wiring still sets the decision time. They ran ngspice directly on a
+copy of the folder of ``signoff sim signoff/core.toml decision --corner tt --at vcm=0.45``,
+with the extracted core of an intermediate version of this floorplan (commit 7724ffa, OA at
+16.3 fF) in place of the run's own and classes of its capacitors removed.
+
+==================================================  ====================
+extracted capacitors kept                           decision time (ns)
+==================================================  ====================
+all                                                 8.54
+all but those on DA, DB, HA, HB                     6.90
+all but those on S, SB, Q, QB                       6.43
+all but those on every logic net (also STBB,        4.57
+STBD, SM, RM)
+==================================================  ====================
+
+In these runs Q falls later than it rises in every latch. Q falls when SB rises, which only the
+weak keeper drives. The logic nets' wiring therefore weighs as much as that of OA and OB, and the floorplan above moved
+the logic next to the sense band for that reason.

@@ -58,9 +58,9 @@ def ab_pair(kind, w, l, side_a, side_b, centre=(), **sides):
 
 
 def quad_row(kind, w, tail, left, right, gates, flip=False):
-    # One row of a quad: a dummy at each end, tied to the tail on all terminals. The second
-    # row of each quad is flipped, with its gates in the channel on its far side, where the
-    # track order puts INP nearer the row than INN, as INN is in the first row's channel.
+    # One row of a quad: a dummy at each end, tied to the tail on all terminals. The two rows
+    # of a quad face each other with their strips, so each row's gates meet the channel on
+    # its outer side, and INP's track is the nearer one in one of them and INN's in the other.
     sides = {"strips": "down", "pads": "up"} if flip else {}
     return group(kind, w, 2.0, [tail, tail, left, tail, right, tail, tail], [tail, *gates, tail], **sides)
 
@@ -79,7 +79,7 @@ LATCH = [
     ("mos", "nlogic", [
         group("nmos", 0.3, 0.13, ["STBB", "VSS", "STBD"], ["STB", "STBB"]),
         group("nmos", 0.15, 0.13, ["DA", "VSS", "DB"], ["STBB", "STBB"]),
-        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"], strips="down", pads="up"),
+        group("nmos", 0.3, 0.13, ["SB", "SM", "VSS", "RM", "S"], ["DA", "STBD", "STBD", "DB"]),
         group("nmos", 0.15, 0.5, ["S", "VSS", "SB"], ["SB", "S"]),
         group("nmos", 0.3, 0.13, ["Q", "VSS", "QB"], ["SB", "S"]),
     ]),
