@@ -182,8 +182,8 @@ Checks
 ------
 
 The figures below come from one ``signoff run signoff/core.toml -j 2`` on the GDS that
-``make -B gds`` builds from this script (commit ba6af0f, whose extracted netlist equals that of
-every later commit here), unless a line says otherwise.
+``make -B gds`` built from this script on commit ba6af0f, unless a line says otherwise. The
+present script draws the same layout, and its extracted netlist is identical.
 
 ==============================================  ================================================
 check (command)                                 result
