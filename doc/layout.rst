@@ -113,27 +113,30 @@ Wiring
 Metal1 stays inside the devices. Every source and drain strip and every gate contact drops on
 Metal2 into a channel beside its band, where each net has a Metal3 track. By default a band's
 strips meet the channel above it and its gates the channel below, and a group can send either
-to the other side. The strips use the lower tracks of a channel and the gates of the band
-above its upper tracks, so no two drops overlap. Each gate contact sits on the track row of
-its channel nearest the band, with Via2 stacked on Via1, which keeps the many gate drops short.
-A net with tracks in more than one channel is joined by a Metal4 riser, and the risers of the
-shared nets end on the Metal5 bus over the slices.
+to the other side. What a band sends up uses the lower tracks of the channel above it, and what
+the next band sends down uses the upper tracks, so no two drops overlap. Each gate contact
+sits at the track row of its channel nearest the band, with Via2 stacked on Via1 where the
+track passes over it, which keeps the many gate drops short. A net with tracks in more than one
+channel is joined by a Metal4 riser, and the risers of the shared nets end on the Metal5 bus
+over the slices.
 
 Both cross-coupled pairs send their strips and their gates to the one channel between them,
 so OA and OB have one track for each pair there, joined by a riser of 13.5 um that also
 reaches the sense band's channel. In the same way the sense devices send their gates, which
-carry OA and OB, towards the NMOS pair. OA and OB take the rows nearest each pair, OA the nearer one
-below and OB the nearer one above. OA, OB, NA and NB have a free row on each side, and so do S
-and SB, whose tracks never share a row. OB's lower track keeps three free rows to the NA track,
-a spacing found by extraction that brings OA and OB within 2 % of each other.
+carry OA and OB, towards the NMOS pair. OA and OB take the rows nearest each pair, OA the
+nearer one below and OB the nearer one above. OA, OB, NA and NB have a free row on each side.
+OB's lower track keeps three free rows to the NA track, a spacing found by extraction that
+brings OA and OB within 2 % of each other. S and SB keep rows of their own with a free row
+between them, because they switch in opposite directions.
 
 The two sides of the latch mirror each other in the risers too. The risers of side A (DA, PA,
 NA, OA) stand left of a VSS riser at the slice centre and those of side B (OB, NB, PB, DB) to
 its right. INP and INN stand at the left edge, two free places apart, between a VSS and a VDD
 riser. A quad's tracks to the riser that stands further from it are longer, so every other
-latch has the INP and INN risers swapped, and both lines see the same wiring. The gate drops of a quad row are shorter for whichever of INP and INN has
-the nearer track, and since the two rows of a quad send their gates to opposite sides, INN is
-nearer in one row's channel and INP in the other's.
+latch has the INP and INN risers swapped, and both lines see the same wiring. The gate drops
+of a quad row are shorter for whichever of INP and INN has the nearer track, and since the two
+rows of a quad send their gates to opposite sides, INN is nearer in one row's channel and INP
+in the other's.
 
 ===========  ==============================================================================
 bus line     use
@@ -285,5 +288,5 @@ STBD, SM, RM)
 ==================================================  ====================
 
 In these runs Q falls later than it rises in every latch. Q falls when SB rises, which only the
-weak keeper drives. The logic nets' wiring therefore weighs as much as that of OA and OB, and the floorplan above moved
-the logic next to the sense band for that reason.
+weak keeper drives. The logic nets' wiring therefore weighs as much as that of OA and OB, and
+the floorplan above moved the logic next to the sense band for that reason.
