@@ -73,12 +73,15 @@ outer-tap shift, 0.45 to 0.75 V                     154 mV           202 mV sf_h
                                                     (missed)         (missed)
 decision time, 10 mV, 1.14 V, 0 C, schematic        2.34 ns          4.45 ns ss_cold  5 ns
                                                     (0.75 V)         (0.45 V)
-decision time, 10 mV, 1.14 V, 0 C, extracted        8.63 ns          13.3 ns ss_cold  5 ns
-                                                    (0.75 V)         (missed)
+decision time, 10 mV, 1.14 V, 0 C, extracted        5.50 ns          10.25 ns         5 ns
+                                                    (0.75 V,         ss_cold
+                                                    missed)          (missed)
 ==================================================  ===============  ===============  =======
 
 The sigma figures are the sample standard deviations of the 30 runs at each corner. The
-extracted decision time at fs_cold and 0.75 V gave no figure (its operating point failed).
+extracted decision times come from ``signoff run signoff/core.toml -j 2`` on the compact
+floorplan (commit ba6af0f), which gives a figure at all ten points, 4.40 ns at ff_hot and 0.75 V
+the only one within 5 ns.
 
 Body-control loop
 -----------------
@@ -176,9 +179,10 @@ Layout
 ------
 
 The comparator core (seven latches and the replica) is drawn by layout/core.py: eight slices of
-16 um in a row, 128 by 95.6 um, with one NW strip for the quads and PMOS pairs and two VDD wells
-beside it. It passes the kit's DRC deck and LVS in core.toml, and the project's own LU.b and
-wide-metal rule script finds no violation (worst N+ area 13.4 um from a tie). doc/layout.rst
+16 um in a row, 128 by 94.2 um, with one NW strip for the quads and PMOS pairs and three VDD
+wells for the PMOS whose body is VDD. The two cross-coupled pairs face each other across the NW
+strip's lower edge, so the latch outputs run only between them. It passes the kit's DRC deck and LVS in core.toml, and the project's own LU.b and
+wide-metal rule script finds no violation (worst N+ area 14.1 um from a tie). doc/layout.rst
 describes the floorplan.
 
 .. image:: core_layout.png

@@ -263,11 +263,33 @@ Decision time on the drawn core
    7.73 ns, and with those capacitors also halved 4.78 ns (scratch runs), so the wiring on
    the latch's inner nodes has to shrink several times. This stays open.
 
+Compact core floorplan
+   Moving bands alone barely shortened OA (26 to 24 fF), because each channel held a track
+   for every net of both neighbouring bands and OA's riser still spanned 22 um. The two
+   cross-coupled pairs now face each other across the NW edge and share one channel, with
+   gate pads on its track rows. Shared nets (STBB, NA) running beside one output only put the
+   two sides up to 3.9 % apart, so OA, OB, NA and NB have free track rows around them. The
+   first compact slices broke LU.b (NMOS pair 20.1 to 26 um from a tie), LU.a (PMOS pair
+   21 um from an NW tie), M2.d (short drops under the minimum area) and M2.b (drops of
+   l = 0.13 um groups 0.07 um apart), fixed by a ptap row under the sense band, an NW tie row
+   above the PMOS pair, drops lengthened into their channel, and strips and gates of such
+   groups dropped on opposite sides. A replica band of another height made the wells overlap
+   again and shorted NW to VDD in LVS, so every slice shares one set of pad sides. INP's
+   riser stood farther from its quad than INN's (10 % apart) until every other latch swapped
+   the two risers. With OA and OB at 17.5 fF the extracted core decides in 4.40 to 10.25 ns
+   (``signoff run signoff/core.toml -j 2``, commit ba6af0f, extracted), every point with a
+   figure, against 6.8 to 13.3 ns. In scratch runs at tt and 0.45 V with groups of extracted
+   capacitors removed, 8.54 ns fell to 6.90 without DA, DB, HA and HB, to 6.43 without S, SB,
+   Q and QB, and to 4.57 without every logic net. Q falls later than it rises in every
+   latch, because only the 0.15/0.5 um keeper drives SB, so the SR stage's nets now limit the
+   decision as much as the outputs. Sending the SR stacks' gates upward gave 9.89 ns at
+   ss_cold but stopped the tt run at its operating point, and was reverted.
+
 Drawn core in the whole circuit
    A scratch configuration that lists ``core`` with its layout in place of latch and replica
    ran the column bench at tt on the extracted core (``signoff sim build/scratch/xcol.toml
    column --corner tt --samples 0``, 10 ns step). It read 11 of the 24 codes wrong, 2 LSB at
-   worst, against 5 wrong on the schematic, and drew 8.64 uW. The drawn core puts about
+   worst, against 5 wrong on the schematic, and drew 8.64 uW. The first drawn core put about
    250 fF on each column line, 108 fF of it between INP and INN, where the schematic estimated
    26 fF, so the unit of sum falls. The run took about 13 minutes against 6.8 on the
    schematic. With the 5 ns step that the column bench now needs, 26 such runs would take the

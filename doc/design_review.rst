@@ -181,7 +181,7 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - offset_sigma unjudged or judged on the wrong view.
      - sigma and replica_sweep place the whole core, and design/core.sp includes its latch
        and replica. nikread.toml still lists latch and replica, because the extracted core
-       decides in 6.8 to 13.3 ns against 5 ns. That switch stays on the pending list.
+       decides in 4.4 to 10.3 ns against 5 ns. That switch stays on the pending list.
      - sigma and replica_sweep on the schematic core; core.toml decision on the extracted
        core.
    * - R21
@@ -197,9 +197,11 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
      - Decision time has no room for extraction.
      - Fails decision_time once extracted.
      - Decision time at all ten points joined the latch's release test. The first cut gives
-       1.9 to 4.4 ns on the schematic, and 6.8 to 13.3 ns on the drawn core, where about
-       26 fF of wiring on each latch output and a 2 to 5 % difference between the two sides
-       slow it. A more compact latch floorplan is needed. The row stays pending.
+       1.9 to 4.4 ns on the schematic. The first drawn core took 6.8 to 13.3 ns, with about
+       26 fF of wiring on each latch output and a 2 to 5 % difference between the two sides.
+       The compact floorplan (two pairs face to face across the NW edge) brings the outputs
+       to 17.5 fF within 1.6 % and the core to 4.4 to 10.3 ns, and the SR-stage nets now
+       weigh as much as the outputs. The row stays pending.
      - decision at ten points, schematic (nikread.toml) and extracted (core.toml).
    * - R23
      - The 24 patterns left out 1 to 7 active cells, where codes of plus and minus 2 and 3

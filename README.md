@@ -118,9 +118,9 @@ open items are these:
   2 to 5 active cells, so whole_typ fails with the 24 patterns that span the density range.
   Fifteen third-cut attempts are recorded in doc/comparator.rst, and none was released. The
   error budget at the outer tap passes 96 mV at every corner for the same reason.
-- The drawn core decides in 6.8 to 13.3 ns on its extracted netlist against 5 ns, because of
-  the wiring on the latch's inner nodes (doc/layout.rst), and a scratch whole-circuit run on the
-  extracted core reads 11 of the 24 codes wrong at tt.
+- The drawn core decides in 4.4 to 10.3 ns on its extracted netlist against 5 ns, because of
+  the wiring on the latch's outputs and its SR-stage nets (doc/layout.rst), and a scratch
+  whole-circuit run on the earlier, larger layout read 11 of the 24 codes wrong at tt.
 - The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
   and sf_hot. doc/comparator.rst gives the analysis.
 - Every run of every transistor bench now gives a figure. The column bench puts time points
