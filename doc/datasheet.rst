@@ -7,18 +7,14 @@ two's-complement code at 1 MS/s. Seven four-input rail-to-rail dynamic latches c
 column lines against an rhigh ladder, and a replica half-latch with a two-stage Miller OTA
 biases the shared n-well of their PMOS quads.
 
-The offset and outer-tap shift figures come from ``signoff sim signoff/nikread.toml offset
---corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at vcm=0.6`` and the same for cmshift, with the
-benches' 2.5 ns largest step. Every other figure below comes from ``make test`` (``signoff run`` on signoff/core.toml and
-signoff/nikread.toml) on commit 1527c80 unless a line says otherwise. The largest code error
-over the five corners comes from ``signoff sim signoff/nikread.toml column --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 5`` on commit 2f24b3d with the column bench's
-clock-edge aid, and the threshold model's figures from the model bench's own run named in its
-section. Figures marked
-"extracted" come from the drawn core's extracted netlist (core.toml). All others come from the
-schematic (sg13_lv devices, junction areas, no wire loads inside the core), because nikread.toml
-still judges the comparator rows on the latch and replica schematics. Where a row is not met, the
-table says so.
+Every figure below comes from the whole run on commit 17678bc (``make test`` under
+``../shared/tools/ci-clean``, ``signoff run`` on signoff/core.toml and signoff/nikread.toml)
+unless a line says otherwise. Figures marked "extracted" come from the drawn core's extracted
+netlist (core.toml) and name their own run, because the compact floorplan came after that run.
+All others come from the schematic (sg13_lv devices, junction areas, no wire loads inside the
+core), because nikread.toml still judges the comparator rows on the latch and replica
+schematics. Where a row is not met, the table says so, and Rows not met lists each with its best
+figure.
 
 Operating conditions
 --------------------
@@ -127,9 +123,9 @@ draws each of latches 0, 3 and 6, the noise of latch 3 balanced with STB high, a
 four conversions of the column-law circuit. It fits the model on 0.45, 0.6 and 0.75 V and
 compares it with the transistors at 0.525 and 0.675 V.
 
-The figures below come from the model bench in the whole run on commit 42eb8be (``make test``
-under ``../shared/tools/ci-clean``), schematic. A separate run of the bench alone on commit
-7bdfd22 gave the same figures to the last digit.
+The figures below come from the model bench in the whole run on commit 17678bc, schematic. The
+whole run on commit 42eb8be, whose model folder made the long records below, gave the same fit at
+every corner to the last digit, as did a run of the bench alone on commit 7bdfd22.
 
 ========================================  ======  =======  ======  =======  ======  =======
 figure                                    tt      ss_cold  ff_hot  fs_cold  sf_hot  limit
@@ -188,6 +184,33 @@ describes the floorplan.
 .. image:: core_layout.png
    :width: 100%
 
+Rows not met
+------------
+
+These rows stand on the project's pending list with their best figures. A row marked out of
+reach stays printed as unmet at the corners named, after three recorded attempts.
+
+========================  ==============================================  ==========================
+row                       best figure (worst corner)                      limit
+========================  ==============================================  ==========================
+whole_typ                 5 patterns at tt, all at 2 to 4 active cells    0
+cm_shift_outer            107 mV fs_cold to 202 mV sf_hot                 25 mV
+offset_sigma              11.1 mV sf_hot to 12.4 mV fs_cold               10 mV
+loop_phase_margin         89.2 deg at tt, none at fs_cold and sf_hot      50 deg, out of reach at
+                                                                          fs_cold and sf_hot
+loop_regulation           -52.3 mV fs_cold, +47.3 mV sf_hot               +-5 mV
+column_gain               +11.6 % ss_cold, +10.6 % fs_cold, +3.9 % tt     +-3.5 %
+cell_power                0.179 uW a cell at tt                           0.12 uW
+loop_margin_fast_cold     none, ff at 0 C and 1.14 V on the clamp         50 deg
+                          (signoff sim, commit 2f1ea84)
+decision_time, extracted  4.40 ns ff_hot to 10.25 ns ss_cold              5 ns
+                          (signoff run on core.toml, commit ba6af0f)
+========================  ==============================================  ==========================
+
+The comparator rows of nikread.toml are judged on the schematic latch and replica. Switching
+them to the extracted core is itself on the pending list, because the core's decision time and
+the column runs' time on its extracted netlist are not yet within their limits.
+
 Plots
 -----
 
@@ -198,11 +221,11 @@ another run with ``PLOTS_RUN=FOLDER PLOTS_NAME="COMMAND"`` and make one plot wit
 ``ONLY=NAME`` (loop, startup, codes or thresholds). A missing folder or file stops the plot
 with its name. The core's layout picture above comes from layout/plot.py instead.
 
-The four plots below come from the whole run on commit 42eb8be (``make test`` under
+The four plots below come from the whole run on commit 17678bc (``make test`` under
 ``../shared/tools/ci-clean``), on the schematic, with its run folder copied to
 build/signoff/nikread::
 
-    make plots PLOTS_NAME="signoff run signoff/nikread.toml (make test under ../shared/tools/ci-clean), commit 42eb8be"
+    make plots PLOTS_NAME="signoff run signoff/nikread.toml (make test under ../shared/tools/ci-clean), commit 17678bc"
 
 .. image:: loop_gain.png
 

@@ -63,12 +63,12 @@ Threshold j lies at (j - 3.5) x 64 mV, so the code is the column sum clipped to 
 ## Results
 
 <!-- results start: made by tools/results.py, do not edit by hand -->
-Made by `signoff run signoff/nikread.toml` on commit 42eb8be. The Status column says which netlist each figure comes from.
+Made by `signoff run signoff/nikread.toml` on commit 17678bc. The Status column says which netlist each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole circuit, transistors, typical: patterns of the 24 whose code is not the ideal clipped code | at most 0 | 5 | patterns | tt | 5 | 5 | missed on the schematic |
-| whole circuit, transistors, every corner with fixed-seed mismatch: largest code error over the 24 patterns | at most 1 |  | LSB |  |  |  | not measured |
+| whole circuit, transistors, every corner with fixed-seed mismatch: largest code error over the 24 patterns | at most 1 | 1 | LSB | tt sample 1 | 1 | 1 | met on the schematic |
 | comparator systematic offset, 0.6 V common mode, worst of the seven taps, body-control loop closed | at most 30 | 22.5 | mV | sf_hot vcm=0.6 | 5.5 | 22.5 | met on the schematic |
 | outer-tap threshold shift over 0.45 to 0.75 V input common mode | at most 25 | 202 | mV | sf_hot | 107 | 202 | missed on the schematic |
 | comparator offset sigma at the mid tap, untrimmed | at most 10 | 12.381 | mV | fs_cold vcm=0.6, sigma of 30 samples | 11.088 | 12.381 | missed on the schematic |
@@ -77,15 +77,15 @@ Made by `signoff run signoff/nikread.toml` on commit 42eb8be. The Status column 
 | body-control loop phase margin | at least 50 |  | deg |  |  |  | not measured |
 | n-well settled after enable (start-up of the body-control loop) | at most 20 | 10.71 | us | fs_cold | 4.0791 | 10.71 | met on the schematic |
 | n-well junction current with the loop settled, at 85 C | at most 100 | 12.24 | nA | fs_cold temp=85 | 0.1225 | 12.24 | met on the schematic |
-| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 7.325 | uW | tt | 7.325 | 7.325 | met on the schematic |
-| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 7.325 | uW | tt | 7.325 | 7.325 | met on the schematic (stretch) |
+| power at typical, 1.2 V, 1 MS/s, transistors, loop settled | at most 12 | 7.327 | uW | tt | 7.327 | 7.327 | met on the schematic |
+| stretch: power at typical, 1.2 V, 1 MS/s | at most 8 | 7.327 | uW | tt | 7.327 | 7.327 | met on the schematic (stretch) |
 | largest difference between model and transistor thresholds, all taps, fitted at the same corner | at most 20 | 8.608 | mV | sf_hot | 4.017 | 8.608 | met on the schematic |
 | self-checking bench of the encoder against its reference model | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 198.03 | ns | tt | 198.03 | 198.03 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.09611 | ns | tt | 0.09611 | 0.09611 | met |
-| fitted common-mode step of the column law, k_cm in VCM = VPRE + k_cm VDD n | at least 0.0118, at most 0.0196 | 0.017598 |  | ss_cold | 0.016057 | 0.017598 | met on the schematic |
+| fitted common-mode step of the column law, k_cm in VCM = VPRE + k_cm VDD n | at least 0.0118, at most 0.0196 | 0.016676 |  | tt | 0.016676 | 0.016676 | met on the schematic |
 | settled forward bias of the PMOS quads' n-well, inside the 0 to 0.35 V clamp | at least 0.02, at most 0.33 | 0.023537 | V | sf_hot | 0.023537 | 0.31657 | met on the schematic |
 | N+ active areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), drawn core | at most 0 | 0 | areas | tt | 0 | 0 | met |
 | wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the drawn core | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -103,7 +103,10 @@ Made by `signoff run signoff/nikread.toml` on commit 42eb8be. The Status column 
 | OTA supply current with the loop settled | at most 1.2 | 1.0566 | uA | tt | 1.0566 | 1.0566 | met on the schematic |
 <!-- results end -->
 
-The table above is nikread.toml's, from the whole run on commit 42eb8be (`../shared/tools/ci-clean`).
+The table above is nikread.toml's, from the whole run on commit 17678bc (`../shared/tools/ci-clean`).
+Two project rows came after that run: offset_slow_high_supply (26.5 mV against 30 mV, met) and
+loop_margin_fast_cold (no unity crossing, pending), both from doc/crossings.rst. The compact core
+floorplan came after it too, so the extracted decision times below name their own run.
 Its comparator rows are judged on the schematic core,
 because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges
 the drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
