@@ -107,7 +107,7 @@ The table above is nikread.toml's, from the whole run on commit 17678bc (`../sha
 Two project rows came after that run: offset_slow_high_supply (26.5 mV against 30 mV, met) and
 loop_margin_fast_cold (no unity crossing, pending), both from doc/crossings.rst. The compact core
 floorplan came after it too, so the extracted decision times below name their own run.
-Its comparator rows are judged on the schematic core,
+The table's comparator rows are judged on the schematic core,
 because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges
 the drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
 netlist. A row marked "not measured" had a run that gave no figure, and it stands on the pending
