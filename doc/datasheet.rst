@@ -9,8 +9,10 @@ biases the shared n-well of their PMOS quads.
 
 Every figure below comes from the whole run on commit 17678bc (``make test`` under
 ``../shared/tools/ci-clean``, ``signoff run`` on signoff/core.toml and signoff/nikread.toml)
-unless a line says otherwise. Figures marked "extracted" come from the drawn core's extracted
-netlist (core.toml) and name their own run, because the compact floorplan came after that run.
+unless a line says otherwise. The whole run on commit 8b7383e gave the same figure for every
+row the two runs share. Figures marked "extracted" come from the drawn core's extracted
+netlist (core.toml) on the compact floorplan, where the run on 8b7383e gave the same decision
+times as the run on commit ba6af0f that they name.
 All others come from the schematic (sg13_lv devices, junction areas, no wire loads inside the
 core), because nikread.toml still judges the comparator rows on the latch and replica
 schematics. Where a row is not met, the table says so, and Rows not met lists each with its best

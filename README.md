@@ -63,7 +63,7 @@ Threshold j lies at (j - 3.5) x 64 mV, so the code is the column sum clipped to 
 ## Results
 
 <!-- results start: made by tools/results.py, do not edit by hand -->
-Made by `signoff run signoff/nikread.toml` on commit 17678bc. The Status column says which netlist each figure comes from.
+Made by `signoff run signoff/nikread.toml` on commit 8b7383e. The Status column says which netlist each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,6 +87,8 @@ Made by `signoff run signoff/nikread.toml` on commit 17678bc. The Status column 
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.09611 | ns | tt | 0.09611 | 0.09611 | met |
 | fitted common-mode step of the column law, k_cm in VCM = VPRE + k_cm VDD n | at least 0.0118, at most 0.0196 | 0.016676 |  | tt | 0.016676 | 0.016676 | met on the schematic |
 | settled forward bias of the PMOS quads' n-well, inside the 0 to 0.35 V clamp | at least 0.02, at most 0.33 | 0.023537 | V | sf_hot | 0.023537 | 0.31657 | met on the schematic |
+| comparator systematic offset with slow transistors at 0 C and 1.26 V, 0.6 V common mode | at most 30 | 26.5 | mV | ss_cold vcm=0.6 vdd=1.26 | 26.5 | 26.5 | met on the schematic |
+| body-control loop phase margin with fast transistors at 0 C and 1.14 V | at least 50 |  | deg |  |  |  | not measured |
 | N+ active areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), drawn core | at most 0 | 0 | areas | tt | 0 | 0 | met |
 | wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the drawn core | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | DRV edges in the worst conversion, column and seven latch strobes as load | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
@@ -103,10 +105,11 @@ Made by `signoff run signoff/nikread.toml` on commit 17678bc. The Status column 
 | OTA supply current with the loop settled | at most 1.2 | 1.0566 | uA | tt | 1.0566 | 1.0566 | met on the schematic |
 <!-- results end -->
 
-The table above is nikread.toml's, from the whole run on commit 17678bc (`../shared/tools/ci-clean`).
-Two project rows came after that run: offset_slow_high_supply (26.5 mV against 30 mV, met) and
-loop_margin_fast_cold (no unity crossing, pending), both from doc/crossings.rst. The compact core
-floorplan came after it too, so the extracted decision times below name their own run.
+The table above is nikread.toml's, from the whole run on commit 8b7383e (`../shared/tools/ci-clean`).
+Every row it shares with the whole run on commit 17678bc, from which doc/datasheet.rst takes its
+figures and plots, has the same figures. The rows offset_slow_high_supply and
+loop_margin_fast_cold hold two crossings of doc/crossings.rst. The extracted decision times below
+come from signoff/core.toml in the same run, on the compact core floorplan.
 The table's comparator rows are judged on the schematic core,
 because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges
 the drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
