@@ -14,9 +14,9 @@ row the two runs share. Figures marked "extracted" come from the drawn core's ex
 netlist (core.toml) on the compact floorplan, where the run on 8b7383e gave the same decision
 times as the run on commit ba6af0f that they name.
 All others come from the schematic (sg13_lv devices, junction areas, no wire loads inside the
-core), because nikread.toml still judges the comparator rows on the latch and replica
-schematics. Where a row is not met, the table says so, and Rows not met lists each with its best
-figure.
+core), because nikread.toml still judges the comparator and whole-circuit rows on the latch
+and replica schematics. Where a row is not met, the table says so, and Rows not met lists each
+with its best figure.
 
 Operating conditions
 --------------------
@@ -43,20 +43,24 @@ ends each conversion.
 ==================================================  ===============  ===============  =======
 characteristic                                      typical (tt)     worst corner     limit
 ==================================================  ===============  ===============  =======
-patterns of 24 with a wrong code                    5 (missed),      --               0
+patterns of 24 with a wrong code, schematic core    5 (missed),      --               0
                                                     all at 2 to 4
                                                     active cells
 largest code error, five corners, 5 mismatch        1 LSB            1 LSB, every     1 LSB
-samples each                                                         corner
+samples each, schematic core                                         corner
 unit of sum at 0.6 V common mode                    66.5 mV          +11.6 % ss_cold  +-3.5 %
                                                                      (missed)
 line common mode, 0 and 16 active cells             0.450, 0.769 V   --               --
 power, mean of the 24 patterns                      7.33 uW          --               12 uW
 ==================================================  ===============  ===============  =======
 
-The 24 patterns hold every code at the lowest density where it occurs. The first-cut latch reads
-(2, 0), (0, 2), (3, 0), (0, 3) and (0, 4) one code nearer zero, because its thresholds spread
-outwards at a low common mode. ``make run`` prints each code against its ideal code.
+The code figures above are the schematic core's. The 24 patterns hold every code at the lowest
+density where it occurs. The first-cut latch reads (2, 0), (0, 2), (3, 0), (0, 3) and (0, 4)
+one code nearer zero, because its thresholds spread outwards at a low common mode. ``make run`` prints each code against its ideal code.
+
+With the drawn core, the whole circuit reads positive sums one code low at tt and misses 1 LSB
+with mismatch at the slow, cold corners, because every latch's threshold on it moves towards
+positive inputs (Layout).
 
 Comparator
 ----------
@@ -64,7 +68,8 @@ Comparator
 ==================================================  ===============  ===============  =======
 characteristic                                      typical (tt)     worst corner     limit
 ==================================================  ===============  ===============  =======
-systematic offset, 0.6 V, worst tap, loop closed    8.5 mV           22.5 mV sf_hot   30 mV
+systematic offset, 0.6 V, worst tap, loop closed,   8.5 mV           22.5 mV sf_hot   30 mV
+schematic core
 offset sigma, mid tap, 30 samples, whole core       11.8 mV          12.4 mV fs_cold  10 mV
                                                     (missed)         (missed)
 outer-tap shift, 0.45 to 0.75 V                     154 mV           202 mV sf_hot    25 mV
@@ -75,6 +80,9 @@ decision time, 10 mV, 1.14 V, 0 C, extracted        5.50 ns          10.25 ns   
                                                     (0.75 V,         ss_cold
                                                     missed)          (missed)
 ==================================================  ===============  ===============  =======
+
+The systematic offset above is the schematic core's. The drawn core fails the 30 mV row,
+because every latch's threshold on it moves towards positive inputs (Layout).
 
 The sigma figures are the sample standard deviations of the 30 runs at each corner. The
 extracted decision times come from ``signoff run signoff/core.toml -j 2`` on the compact
@@ -177,11 +185,17 @@ Layout
 ------
 
 The comparator core (seven latches and the replica) is drawn by layout/core.py: eight slices of
-16 um in a row, 128 by 94.2 um, with one NW strip for the quads and PMOS pairs and three VDD
+16 um in a row, 128 by 94.6 um, with one NW strip for the quads and PMOS pairs and three VDD
 wells for the PMOS whose body is VDD. The two cross-coupled pairs face each other across the NW
-strip's lower edge, so the latch outputs run only between them. It passes the kit's DRC deck and LVS in core.toml, and the project's own LU.b and
-wide-metal rule script finds no violation (worst N+ area 14.1 um from a tie). doc/layout.rst
-describes the floorplan.
+strip's lower edge, so the latch outputs run only between them. It passes the kit's DRC deck
+and LVS in core.toml, and the project's own LU.b and wide-metal rule script finds no violation
+(worst N+ area 14.1 um from a tie). doc/layout.rst describes the floorplan.
+
+The wiring between each output and the other side's quad drains is unequal in every slice (OB
+to NA 1.52 fF against OA to NB 0.67 fF, and OA to PB 1.58 fF against OB to PA 0.78 fF, from
+``signoff extract signoff/core.toml`` on commit 81988a0). At the strobe the common-mode step of
+OA and OB therefore pushes the two sides apart before the pair regenerates, and every latch's
+threshold moves towards positive inputs.
 
 .. image:: core_layout.png
    :width: 100%
@@ -189,8 +203,9 @@ describes the floorplan.
 Rows not met
 ------------
 
-These rows stand on the project's pending list with their best figures. A row marked out of
-reach stays printed as unmet at the corners named, after three recorded attempts.
+These rows stand on the project's pending list with their best figures, the two drawn-core
+rows under core_in_nikread. A row marked out of reach stays printed as unmet at the corners
+named, after three recorded attempts.
 
 ========================  ==============================================  ==========================
 row                       best figure (worst corner)                      limit
@@ -207,11 +222,16 @@ loop_margin_fast_cold     none, ff at 0 C and 1.14 V on the clamp         50 deg
                           (signoff sim, commit 2f1ea84)
 decision_time, extracted  4.40 ns ff_hot to 10.25 ns ss_cold              5 ns
                           (signoff run on core.toml, commit ba6af0f)
+offset_systematic,        fails, every threshold moves towards positive   30 mV
+drawn core                inputs (22.5 mV sf_hot on the schematic core)
+whole_corners,            fails, over 1 LSB with mismatch at the slow,    1 LSB
+drawn core                cold corners (1 LSB on the schematic core)
 ========================  ==============================================  ==========================
 
-The comparator rows of nikread.toml are judged on the schematic latch and replica. Switching
-them to the extracted core is itself on the pending list, because the core's decision time and
-the column runs' time on its extracted netlist are not yet within their limits.
+The comparator and whole-circuit rows of nikread.toml are judged on the schematic latch and
+replica. Switching them to the extracted core is itself on the pending list, because on its
+extracted netlist the core misses the decision time, the systematic offset and whole_corners,
+and 26 column runs on it would take the whole run past its time limit.
 
 Plots
 -----

@@ -211,3 +211,8 @@ that exercises it. A row whose bench is not built yet says so, and stands on the
        spread, and the high-density cases of R13. The first-cut latch reads 5 of the 24
        wrong at tt with it, so whole_typ stays pending, and the table is not narrowed again.
      - tests/cases/patterns.csv and its generator; column bench at tt.
+   * - R24
+     - Each drawn output couples unequally to the other side's quad drains.
+     - Drawn core fails offset_systematic and whole_corners.
+     - None drawn yet; OA and OB need equal coupling to both sides.
+     - Extraction figures (layout document); core_in_nikread pending.

@@ -15,8 +15,9 @@ doc/core_layout.png``) and shows the wells, active area, gates and Metal1 to Met
 Floorplan
 ---------
 
-Eight slices of 16 um stand in a row, 128 um in all. The slices are 88.2 um high and the
-strobe tree takes 6 um below them, so the core measures 128 um by 94.2 um.
+Eight slices of 16 um stand in a row, 128 um in all. The slices are 88.3 um high and the
+strobe tree takes about 6 um below them, so the core measures 128 um by 94.6 um (as ``make gds``
+reports).
 
 ====  =========  ==========================================
 slot  x (um)     slice
@@ -235,6 +236,26 @@ all nets            2078          1572
 
 OA and OB differ by 1.6 %, PA and PB by 1.0 % and NA and NB by less than 1 %. NA and NB
 grew, because the logic bands now lie between the NMOS quad and the NMOS pair.
+
+The totals match, but the capacitors between each output and the quad drains do not. The
+figures below are the sums of the capacitors between each pair of nets in the netlist that
+``make gds`` and ``signoff extract signoff/core.toml`` gave on commit 81988a0, and they are the
+same in all seven latches.
+
+=============  ==========  =============  ==========
+output to      (fF)        mirror         (fF)
+=============  ==========  =============  ==========
+OB to NA       1.52        OA to NB       0.67
+OA to PB       1.58        OB to PA       0.78
+OA to NA       2.26        OB to NB       2.53
+OA to PA       0.74        OB to PB       0.58
+=============  ==========  =============  ==========
+
+At the strobe, the common-mode step of OA and OB couples more into one side's quad drains than
+into the other's and pushes the two sides apart before the pair regenerates. Every latch's
+threshold therefore moves towards positive inputs, and with the drawn core the read-out fails
+the 30 mV systematic-offset row and the 1 LSB row of the whole circuit with mismatch. The
+decision runs' thresholds below show the same shift.
 
 Decision time
 ~~~~~~~~~~~~~

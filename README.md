@@ -51,6 +51,13 @@ The encoder (clk, rst_n, cap, q[6:0], d[2:0]) takes CLK, EN and CAP and gives th
 (two's complement, -4 to +3) one clock edge after each conversion. Codes are valid 20 us after
 EN rises.
 
+The encoder loads at the CLK edge on which CAP falls, and CAP falls a gate delay or two after
+that edge at the read-out's pin (the sequencer's flip-flop and AND gate). CLK must therefore
+reach the encoder's flip-flops, their hold time included, before CAP's fall does, so the clock
+insertion delay to the encoder must stay below CAP's fall delay. The input delays in
+logic/flow/constraint.sdc (50 ns on every input, minimum and maximum alike) are setup figures,
+so the flow's hold check on CAP does not test this.
+
 ## Operation
 
 A conversion takes four CLK periods (S0 to S3). In S0 (PRE high) the column lines are refreshed
@@ -110,28 +117,36 @@ Every row it shares with the whole run on commit 17678bc, from which doc/datashe
 figures and plots, has the same figures. The rows offset_slow_high_supply and
 loop_margin_fast_cold hold two crossings of doc/crossings.rst. The extracted decision times below
 come from signoff/core.toml in the same run, on the compact core floorplan.
-The table's comparator rows are judged on the schematic core,
-because nikread.toml lists the latch and replica, not the drawn core. signoff/core.toml judges
-the drawn core: it passes DRC and LVS, and the decision-time row there is run on the extracted
-netlist. A row marked "not measured" had a run that gave no figure, and it stands on the pending
-list with its reason. The model bench meets model_agreement at every corner (4.0 to 8.6 mV
-against 20 mV, schematic); doc/datasheet.rst gives its figures and the error budget. The main
-open items are these:
+The table's comparator and whole-circuit rows are judged on the schematic core, because
+nikread.toml lists the latch and replica, not the drawn core, so both systematic-offset figures
+in the table are the schematic core's. The drawn core fails the 30 mV systematic-offset row,
+because every latch's threshold on it moves towards positive inputs (see the list below).
+signoff/core.toml judges the drawn core: it passes DRC and LVS, and the decision-time row there
+is run on the extracted netlist. A row marked "not measured" had a run that gave no figure, and
+it stands on the pending list with its reason. The model bench meets model_agreement at every
+corner (4.0 to 8.6 mV against 20 mV, schematic); doc/datasheet.rst gives its figures and the
+error budget. The main open items are these:
 
 - The outer-tap threshold shift over the common-mode range (103 to 176 mV in the model bench,
   107 to 202 mV in the cmshift bench) is far above its limit with the released first-cut
-  latch, and the same spread makes codes of plus and minus 2 and 3 read one code nearer zero at
-  2 to 5 active cells, so whole_typ fails with the 24 patterns that span the density range.
-  Fifteen third-cut attempts are recorded in doc/comparator.rst, and none was released. The
-  error budget at the outer tap passes 96 mV at every corner for the same reason.
+  latch. On the schematic core the same spread makes codes of plus and minus 2 and 3 read one
+  code nearer zero at 2 to 5 active cells (five of the 24 patterns at tt), so whole_typ fails
+  with the 24 patterns that span the density range. Fifteen third-cut attempts are recorded in
+  doc/comparator.rst, and none was released. The error budget at the outer tap passes 96 mV at
+  every corner for the same reason.
 - The drawn core decides in 4.4 to 10.3 ns on its extracted netlist against 5 ns, because of
-  the wiring on the latch's outputs and its SR-stage nets (doc/layout.rst), and a scratch
-  whole-circuit run on the earlier, larger layout read 11 of the 24 codes wrong at tt.
+  the wiring on the latch's outputs and its SR-stage nets (doc/layout.rst).
+- The drawn core fails the systematic-offset row and whole_corners. In every slice the wiring
+  between each latch output and the other side's quad drains is unequal (doc/layout.rst,
+  Wiring per net), so the common-mode step of OA and OB at the strobe pushes the two sides
+  apart before the pair regenerates, and every threshold moves towards positive inputs. With the drawn core the whole circuit reads positive sums one code low at tt and
+  misses 1 LSB with mismatch at the slow, cold corners.
 - The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
   and sf_hot. doc/comparator.rst gives the analysis.
 - Every run of every transistor bench now gives a figure. The column bench puts time points
-  just before each rising clock edge as a simulator aid, and all 25 mismatch runs read every
-  pattern within 1 LSB (doc/design_notes.rst, Runs that give no figure).
+  just before each rising clock edge as a simulator aid, and on the schematic core all 25
+  mismatch runs read every pattern within 1 LSB (doc/design_notes.rst, Runs that give no
+  figure).
 
 ## Tools
 
