@@ -56,7 +56,8 @@ power, mean of the 24 patterns                      7.33 uW          --         
 
 The code figures above are the schematic core's. The 24 patterns hold every code at the lowest
 density where it occurs. The first-cut latch reads (2, 0), (0, 2), (3, 0), (0, 3) and (0, 4)
-one code nearer zero, because its thresholds spread outwards at a low common mode. ``make run`` prints each code against its ideal code.
+one code nearer zero, because its thresholds spread outwards at a low common mode.
+``make run`` prints each code against its ideal code.
 
 With the drawn core, the whole circuit reads positive sums one code low at tt and misses 1 LSB
 with mismatch at the slow, cold corners, because every latch's threshold on it moves towards
@@ -191,11 +192,9 @@ strip's lower edge, so the latch outputs run only between them. It passes the ki
 and LVS in core.toml, and the project's own LU.b and wide-metal rule script finds no violation
 (worst N+ area 14.1 um from a tie). doc/layout.rst describes the floorplan.
 
-The wiring between each output and the other side's quad drains is unequal in every slice (OB
-to NA 1.52 fF against OA to NB 0.67 fF, and OA to PB 1.58 fF against OB to PA 0.78 fF, from
-``signoff extract signoff/core.toml`` on commit 81988a0). At the strobe the common-mode step of
-OA and OB therefore pushes the two sides apart before the pair regenerates, and every latch's
-threshold moves towards positive inputs.
+The wiring between each output and the other side's quad drains is unequal in every slice
+(doc/layout.rst, Wiring per net, extracted), so every latch's threshold moves towards positive
+inputs.
 
 .. image:: core_layout.png
    :width: 100%

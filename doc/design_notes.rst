@@ -300,10 +300,9 @@ Offset of the drawn core
    With the drawn core, every latch's threshold moves towards positive inputs, so the
    read-out fails the 30 mV systematic-offset row and the 1 LSB row of the whole circuit with
    mismatch, and reads positive sums one code low at tt. In the compact floorplan each output
-   couples unequally to the other side's quad drains (OB to NA 1.52 fF against OA to NB
-   0.67 fF, OA to PB 1.58 fF against OB to PA 0.78 fF, ``signoff extract signoff/core.toml``
-   on commit 81988a0), so the common-mode step of OA and OB at the strobe pushes the two
-   sides apart before the pair regenerates. The band floorplan's thresholds moved the other
+   couples unequally to the other side's quad drains (Layout document, Wiring per net,
+   extracted), so the common-mode step of OA and OB at the strobe pushes the two sides apart
+   before the pair regenerates. The band floorplan's thresholds moved the other
    way (Layout document, Decision time), so its 11 wrong codes above cannot be put down to
    line wiring alone. The fix, not yet drawn, is to route OA and OB so that each meets the
    other side's drains with the same capacitance.

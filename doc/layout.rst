@@ -17,7 +17,7 @@ Floorplan
 
 Eight slices of 16 um stand in a row, 128 um in all. The slices are 88.3 um high and the
 strobe tree takes about 6 um below them, so the core measures 128 um by 94.6 um (as ``make gds``
-reports).
+reports on commit 81988a0).
 
 ====  =========  ==========================================
 slot  x (um)     slice

@@ -139,8 +139,9 @@ error budget. The main open items are these:
 - The drawn core fails the systematic-offset row and whole_corners. In every slice the wiring
   between each latch output and the other side's quad drains is unequal (doc/layout.rst,
   Wiring per net), so the common-mode step of OA and OB at the strobe pushes the two sides
-  apart before the pair regenerates, and every threshold moves towards positive inputs. With the drawn core the whole circuit reads positive sums one code low at tt and
-  misses 1 LSB with mismatch at the slow, cold corners.
+  apart before the pair regenerates, and every threshold moves towards positive inputs. With
+  the drawn core the whole circuit reads positive sums one code low at tt and misses 1 LSB
+  with mismatch at the slow, cold corners.
 - The body-control loop regulates at tt, ss_cold and ff_hot but rests on its clamp at fs_cold
   and sf_hot. doc/comparator.rst gives the analysis.
 - Every run of every transistor bench now gives a figure. The column bench puts time points
